@@ -1,0 +1,16 @@
+* thabu
+.subckt thabu vdd vss inp inn out iref en fast
+Xbias vdd iref bank thabu_bias
+Xinput vdd vss iref inp inn first mirror thabu_input
+Xoutput vdd vss iref first stage thabu_output
+Xmiller first stage rmid vss thabu_miller
+Xswitch vdd vss en fast iref bank first mirror rmid stage out thabu_switch
+
+* WIRE LOADS
+Cw_vbp iref vdd 30f
+Cw_first first vss 10f
+Cw_mirror mirror vss 10f
+Cw_stage stage vss 20f
+Cw_out out vss 30f
+Cw_rmid rmid vss 5f
+.ends thabu
