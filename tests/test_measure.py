@@ -1,15 +1,3 @@
-"""Tests for thabu.measure: known-answer waveforms, the CLI contract, real ngspice files.
-
-tests/cases/measure_rc_tran.dat and measure_rc_ac.dat were written by ngspice 45
-(ngspice -b, set num_threads=1, set wr_singlescale, set wr_vecnames) from:
-
-    V1 drive 0 PULSE(0.1 0.6 20n 1n 1n 99n 200n)    R1 drive out 10k    C1 out 0 1p
-    tran 5n 220n          wrdata measure_rc_tran.dat v(drive) v(out)
-
-    V1 drive 0 DC 0 AC 1  R1 drive out 10k  C1 out 0 159.1549431p   (fp = 100 kHz)
-    ac dec 10 1k 10meg    wrdata measure_rc_ac.dat v(out)
-"""
-
 import math
 import subprocess
 import sys
@@ -29,7 +17,7 @@ RAMP = 1 * NS
 LOW, HIGH, EN_HIGH = 0.1, 0.6, 1.8
 
 
-# ---------------------------------------------------------------- waveform builders
+# WAVEFORM BUILDERS
 
 def timeline(t_stop):
     return np.arange(0, round(t_stop / DT) + 1) * DT
@@ -93,7 +81,7 @@ def figures_from(stdout):
     return figures
 
 
-# ---------------------------------------------------------------- settle
+# SETTLE
 
 def test_single_pole_step_settles_in_tau_ln_500():
     t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
@@ -174,7 +162,7 @@ def test_settle_needs_both_directions():
         measure.settle_figures(t, np.full_like(t, LOW), out)
 
 
-# ---------------------------------------------------------------- function
+# FUNCTION
 
 def function_waveforms(fast_goes_low=True):
     """en rises at 50 ns; fast steps at 100 (tau 10 ns, ends 2 mV high) and 700 (tau 12 ns);
@@ -230,7 +218,59 @@ def test_function_counts_edges_only_while_enabled():
         measure.function_figures(t, drive, out, fast, np.full_like(t, EN_HIGH))
 
 
-# ---------------------------------------------------------------- psrr
+def record_waveforms():
+    """en rises at 100 ns and out wakes with tau 30 ns; fast falls at 800 ns with a 4 mV dip on
+    out; fast rises at 1500 ns, the bias line moves 60 mV with tau 25 ns and out jumps 7 mV;
+    en falls at 2200 ns, out moves 3 mV and the supply drops from 70 uA to 1 uA."""
+    t = timeline(3000 * NS)
+    drive = np.full_like(t, LOW)
+    en = ramps(t, 0.0, [(100 * NS, EN_HIGH), (2200 * NS, 0.0)])
+    fast = ramps(t, EN_HIGH, [(800 * NS, 0.0), (1500 * NS, EN_HIGH)])
+    out = single_pole(t, 0.0, [
+        (100.5 * NS, LOW, 30 * NS),
+        (800.5 * NS, LOW, 20 * NS, -4e-3),
+        (1500.5 * NS, LOW, 20 * NS, 7e-3),
+        (2200.5 * NS, LOW + 3e-3, 1 * NS),
+    ])
+    bias = single_pole(t, 0.75, [(800.5 * NS, 0.83, 25 * NS), (1500.5 * NS, 0.77, 25 * NS)])
+    supply = np.where(t < 2200.5 * NS, 70e-6, 1e-6)
+    return t, drive, out, fast, en, bias, supply
+
+
+def test_record_figures_known_answers():
+    figures = measure.record_figures(*record_waveforms())
+    assert list(figures) == ["wake_ns", "recovery_ns", "glitch_mv", "pd_jump_mv", "idd_off_ua"]
+    assert figures["wake_ns"] == pytest.approx(0.5 + 30 * math.log(LOW / 1e-3), rel=0.01)       # 138.7 ns
+    assert figures["recovery_ns"] == pytest.approx(0.5 + 25 * math.log(0.06 / 1e-3), rel=0.01)  # 102.9 ns
+    assert figures["glitch_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["pd_jump_mv"] == pytest.approx(3.0, abs=0.05)
+    assert figures["idd_off_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_record_through_a_written_file(tmp_path, capsys):
+    names = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)", "v(iref)", "supply"]
+    path = write_wrdata(tmp_path / "function.dat", names, record_waveforms())
+    status, stdout, stderr = run_main(capsys, "record", path)
+    assert status == 0, stderr
+    assert figures_from(stdout)["glitch_mv"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_record_needs_every_event():
+    t, drive, out, fast, en, bias, supply = record_waveforms()
+    with pytest.raises(MeasureError, match="low to fast"):
+        measure.record_figures(t, drive, out, np.full_like(t, EN_HIGH), en, bias, supply)
+    with pytest.raises(MeasureError, match="falling edge of en"):
+        measure.record_figures(t, drive, out, fast, ramps(t, 0.0, [(100 * NS, EN_HIGH)]), bias, supply)
+
+
+def test_record_needs_seven_columns(tmp_path, capsys):
+    names = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)"]
+    path = write_wrdata(tmp_path / "function.dat", names, record_waveforms()[:5])
+    status, stdout, _ = run_main(capsys, "record", path)
+    assert status != 0 and stdout == ""
+
+
+# PSRR
 
 def single_pole_response(freq, gain, fp):
     h = gain / (1 + 1j * freq / fp)
@@ -273,7 +313,7 @@ def test_psrr_through_a_written_file(tmp_path, capsys):
     assert figures_from(stdout)["at_1m_db"] == pytest.approx(expected_psrr(1e6, 1e-3, 1e5), abs=1e-3)
 
 
-# ---------------------------------------------------------------- failures leave stdout empty
+# FAILURES LEAVE STDOUT EMPTY
 
 GOOD_ROWS = [" 0.0e+00 1.0e-01 1.0e-01", " 1.0e-09 1.0e-01 1.0e-01"]
 
@@ -319,7 +359,7 @@ def test_unsettled_edge_through_main_prints_no_figure(tmp_path, capsys):
     assert status != 0 and stdout == ""
 
 
-# ---------------------------------------------------------------- real ngspice files
+# REAL NGSPICE FILES
 
 def test_real_transient_file_parses():
     names, table = measure.read_table(CASES / "measure_rc_tran.dat")

@@ -1,41 +1,3 @@
-"""Settling, tracking and supply-rejection figures from ngspice ``wrdata`` files.
-
-Usage (from the repository root)::
-
-    python3 -m thabu.measure settle   FILE [--band-mv MV]
-    python3 -m thabu.measure function FILE [--band-mv MV]
-    python3 -m thabu.measure psrr     FILE
-
-The decks write FILE with ``set wr_singlescale`` and ``set wr_vecnames``
-before ``wrdata FILE vec1 vec2 ...``.  ngspice then writes one header line of
-vector names and whitespace-separated numeric rows: the scale (time or
-frequency) once, then one column per real vector, or two columns (real part,
-imaginary part) per complex vector, so an AC vector is two columns and its
-name appears twice in the header.  The columns each KIND expects:
-
-    settle    time  v(drive)  v(out)
-    function  time  v(drive)  v(out)  v(fast)  v(en)
-    psrr      frequency  re(v(out))  im(v(out))     (that is: wrdata FILE v(out))
-
-Extra columns after those are ignored.  stdout carries only ``name = number``
-figure lines, settling times in ns, tracking errors in mV and rejection in dB.
-On any problem no figure is printed, one line goes to stderr and the exit
-status is 1.
-
-Definitions.  An edge is a crossing of a signal through a threshold (the
-midpoint of drive's minimum and maximum), linearly interpolated; it is rising
-or falling.  An edge's window runs from the edge to the next change of any
-controlling signal (drive; for ``function`` also fast and en) or to the end of
-the data.  The window ends where that next change *starts* -- the last sample
-at which the changing signal still sits at its old level -- so that the final
-values are read before the next step disturbs them (at the midpoint crossing
-itself, drive is half-way between its levels).  The final value is out at the
-end of the window.  The settling time is the last instant at which
-|out - final| exceeds the band, interpolated linearly between samples, minus
-the edge time; an edge whose last excursion falls in the last 10 % of its
-window did not settle.
-"""
-
 import math
 import sys
 from collections import namedtuple
@@ -48,7 +10,7 @@ LEVEL_TOLERANCE = 0.01      # fraction of a signal's swing still counted as "at 
 RANGE_TOLERANCE = 1e-6      # relative slack on the frequency range (printed digits)
 PSRR_FREQUENCIES = (("at_10k_db", 1e4), ("at_1m_db", 1e6))
 
-USAGE = "usage: python3 -m thabu.measure {settle|function|psrr} FILE [--band-mv MV]"
+USAGE = "usage: python3 -m thabu.measure {settle|function|record|psrr} FILE [--band-mv MV]"
 
 
 class MeasureError(Exception):
@@ -64,7 +26,7 @@ Step.__doc__ = """One measured edge: its Edge, window end (s), settling time (s)
 tracking error |out - drive| at the window end (V)."""
 
 
-# ---------------------------------------------------------------- reading
+# READING
 
 def _numbers(tokens):
     """The tokens as floats, or None if any of them is not a number."""
@@ -124,7 +86,7 @@ def read_columns(path, count):
     return [table[:, column].copy() for column in range(count)]
 
 
-# ---------------------------------------------------------------- edges
+# EDGES
 
 def value_at(time, values, t):
     """values at instant t, linearly interpolated."""
@@ -180,7 +142,7 @@ def window_end(edge, changes, t_last):
     return end
 
 
-# ---------------------------------------------------------------- settling
+# SETTLING
 
 def settling_time(time, out, t_edge, t_end, band=BAND):
     """Settling time (s) of out after t_edge, within the window [t_edge, t_end].
@@ -309,7 +271,8 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
         inside = (np.asarray(time) >= t_from) & (np.asarray(time) <= t_end)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"too few samples after en falls at {edge.time * 1e9:.3f} ns")
-        return float(np.trapezoid(np.asarray(supply)[inside], np.asarray(time)[inside]) / (t_end - t_from))
+        span = np.asarray(time)[inside]
+        return float(np.trapezoid(np.asarray(supply)[inside], span) / (span[-1] - span[0]))
 
     return {
         "wake_ns": max(settling_time(time, out, edge.time, end(edge), band) for edge in wakes) * 1e9,
@@ -320,7 +283,7 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
     }
 
 
-# ---------------------------------------------------------------- supply rejection
+# SUPPLY REJECTION
 
 def psrr_db(re, im):
     """Rejection in dB of a response to a 1 V supply source: -20 log10 |out|."""
@@ -345,7 +308,7 @@ def psrr_figures(freq, re, im):
     return {name: psrr_at(freq, re, im, f) for name, f in PSRR_FREQUENCIES}
 
 
-# ---------------------------------------------------------------- command line
+# COMMAND LINE
 
 KINDS = {
     "settle": (3, settle_figures),
@@ -399,7 +362,7 @@ def main(argv=None):
     except MeasureError as exc:
         print(f"measure: {exc}", file=sys.stderr)
         return 1
-    except Exception as exc:  # noqa: BLE001 -- keep the one-line, no-figure contract
+    except Exception as exc:  # noqa: BLE001
         print(f"measure: internal error: {type(exc).__name__}: {exc}", file=sys.stderr)
         return 1
     print("\n".join(lines))

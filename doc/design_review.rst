@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it
+and saw only the requirements and the plan. They worked concrete cases by hand
+from the kit's model cards and reported only faults they could show. The table
+keeps each failing case, its severity, what was changed and which test or run
+now covers it. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A strong-inversion mirror (gm/ID of 5) puts VGS3 near 0.8 V. At 0.1 V in
+       the pair's VSD is negative at tt and at ff_hot, the pair runs in triode,
+       the fast-mode gain drops to about 35 dB and the falling step fails at
+       ff_hot.
+     - high
+     - The mirror runs in weak inversion (VGS3 under 0.5 V at ff_hot). The
+       pair's n-well is on VDD, so body effect raises VSG where headroom is
+       short. The function bench prints the tracking error.
+     - Row ``headroom`` (VDS less VDsat of pair, tail, mirror and driver at
+       0.1, 0.35 and 0.6 V) at every corner, rows ``gain_fast``, ``gain_low``,
+       ``settle_fall`` and ``function_track``.
+   * - R2
+     - At 0.6 V in, ss, -40 C and 1.62 V the pair's VSG is 0.75 to 0.85 V, not
+       0.64 V, which leaves the tail 0.17 to 0.27 V and under 100 mV of margin
+       in moderate inversion.
+     - medium
+     - All PMOS sources share one current density near IC = 1, which keeps the
+       tail's saturation voltage under 0.1 V when cold.
+     - Row ``headroom`` at ss_cold with 0.6 V in, row ``settle_rise`` at
+       ss_cold.
+   * - R3
+     - With Rz = 2/gm6 the zero sits at ten times the unity-gain frequency and
+       returns about 6 degrees, and p2 without the C1 CL term was optimistic.
+       The phase margin falls to 47 to 50 degrees at ff_hot.
+     - high
+     - Rz = 1/gm6 + 1/(3 gm1) and p2 from the full expression, with gm6 about
+       twelve times gm1.
+     - Rows ``pm_fast`` and ``pm_low`` at every corner. The crossings with
+       passives against transistors are still to run.
+   * - R4
+     - A driver at gm/ID of 8 is in triode at 0.1 V out. The loop crosses near
+       4 MHz there and the fall takes about 100 ns longer than the rise. A model
+       fed the loop at 0.35 V misses by about 40 percent.
+     - high
+     - The driver runs at gm/ID near 20 with a saturation voltage near 4 UT.
+       The model takes the loop at each edge's final value.
+     - Row ``settle_fall`` at every corner, the loop bench's figures at 0.1
+       and 0.6 V out, row ``model_settle`` once the model exists.
+   * - R5
+     - A low-mode Cc segment switched out in fast mode keeps stale charge and
+       dumps it into first at the next change, moving out by about 0.25 V.
+     - medium
+     - Cc is one fixed capacitor in both modes. Only Rz is switched.
+     - The function bench's ``glitch_mv`` at both mode changes, with the output
+       moved between them.
+   * - R6
+     - Going from low to fast mode, vbp has to fall by about n UT ln 10 with
+       only the reference current. A filter capacitor on vbp would stretch
+       this past 1 us.
+     - medium
+     - vbp carries only the PMOS gates. The function bench prints the recovery
+       time and takes its fast steps after it.
+     - The function bench's ``recovery_ns`` and rows ``function_tt`` and
+       ``function``.
+   * - R7
+     - At en falling, first drops in about 1 ns while a slow vbp clamp leaves
+       the load on, so the held output rises by about 0.1 V.
+     - medium
+     - Clamp timing alone could not hold the output (see the notes), so an
+       output switch opens on en itself before the stage dies.
+     - The function bench's ``pd_jump_mv``.
+   * - R8
+     - The noise budget of 20 nV/rtHz was below the thermal floor of about
+       26 nV/rtHz at gm1 = 50 uS.
+     - low
+     - gm1 of about 100 uS, with a thermal floor near 21 nV/rtHz.
+     - Stretch row ``noise`` at every corner.
+
+A second reading of the plan found that no figure judged low-mode settling or
+tracking over the 0.1 to 0.6 V range. Low mode could then have stopped short or
+settled in tens of microseconds while every row passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - In low mode, a step from 0.1 to 0.6 V that stops 50 mV short or needs
+       20 us passes every row, since the settling rows are fast-mode only and
+       the low-mode rows are small-signal figures at 0.35 V.
+     - medium
+     - The function bench measures every low-mode edge as well.
+     - Rows ``function_low_settle`` (at most 2.5 us, ten times the fast-mode
+       limit since every current scales by ten) and ``function_low_track``
+       (at most 5 mV) at every corner.

@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each failure met while building the first cut, with its cause and fix. Figures
+are from ngspice runs of the schematic netlists (no layout exists yet).
+
+Current-source ratios off by ten percent
+----------------------------------------
+
+The first tail was one device of ten fingers (W = 40 um, nf = 10) against a
+unit diode of one finger (W = 4 um). At tt it gave 8.9 uA where 10 uA was meant,
+and the 60-finger load gave 54 uA. The kit's threshold terms scale with the
+whole width of an instance, so a ten-finger device is not ten units. Every PMOS
+source is now the unit device repeated with ``m``, which gives the ratio
+exactly (10.0 and 60.6 uA). Copies made with ``m`` share one mismatch draw,
+which is pessimistic for these ratios and does not touch the input pair.
+
+Open-loop gain of 60 dB
+-----------------------
+
+With a pfet_01v8_lvt pair of L = 1 um and an nfet_01v8_lvt driver of L =
+0.25 um the gain was 60 dB at tt. The driver's output conductance (37 uS at
+60 uA) held the second stage to 31 dB. At equal gate capacitance an nfet_01v8 of
+L = 0.5 um has an intrinsic gain of about 80, against about 50 for the lvt
+device, so the driver is now nfet_01v8 (W = 400 um, L = 0.5 um, gm/ID near 21)
+and the pair's L went to 2 um. The gain is 71.5 dB in fast mode and 69.5 dB in
+low mode at tt, and 70.4 and 69.0 dB at ff_hot.
+
+The driver's VGS (about 0.56 V) now sits above the mirror's (about 0.46 V), so
+M4 runs at a larger VDS than M3. This leaves a systematic offset of about
+1.5 mV, which shows in ``track_mv``.
+
+Phase margin of 57 degrees at ff_hot
+------------------------------------
+
+With 90 um2 mirror devices the mirror pole sat near 1.5 times the unity-gain
+frequency and the fast-mode margin was 57 degrees at ff_hot. The mirror went
+back to the budgeted 44 um2 (W = 22 um, L = 2 um) and the fast Rz segment from
+12 to 20 um of body, which lowers the zero. The margin is now 68 degrees at
+ff_hot and 77 degrees at tt.
+
+Held output kicked at power-down
+--------------------------------
+
+Clamping first to VSS at power-down dragged out through Cc by about
+Cc/(Cc + CL) of the 0.55 V drop. The held output fell by 164 mV and ended below
+ground. Ordering the clamps cannot cure this, since whichever of driver and load
+dies last moves out at 30 mV/ns. An NMOS output switch now sits between the
+stage and the pin, with its gate on en itself, so it opens ahead of every clamp.
+Cc stays on the stage side. The jump is now 13 mV at tt, mostly the switch's
+own charge, and its on-resistance (about 0.2 kohm) is inside the loop.
+
+Mode pins must reach the rail
+-----------------------------
+
+An early loop bench drove fast at 1 V on a 1.8 V rail. The bank switch's PMOS
+then conducted from the clamped bank node, the bias line rose to 1.74 V and
+the buffer lost its bias. The benches now drive en and fast at the rail, and
+the datasheet will state that both are CMOS levels on vdd.
+
+Mode-change glitch
+------------------
+
+At each change of mode the bias line moves by about n UT ln 10 and the output
+moves by up to 46 mV before the loop restores it (about 1 us). The bank joins
+vbp abruptly and its drain node, held at VDD in fast mode, shares its charge
+with vbp. The figure is recorded by the function bench as ``glitch_mv`` and is
+not a row. A softer bank switch would slow the change and is left for a later
+revision.
