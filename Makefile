@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid size sim test pytest signoff pending clean
+.PHONY: setup gmid size sim plots test pytest signoff pending clean
 
 setup: $(VENV)/.ready
 
@@ -23,6 +23,10 @@ size: gmid
 
 sim: setup
 	signoff sim signoff/thabu.toml function --corner tt
+
+# doc/function_tt.png from the function bench at tt
+plots: sim
+	$(PYTHON) -m thabu.plot doc/function_tt.png
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -13,7 +13,7 @@ Xdut vdd 0 inp out out iref en fast thabu
 
 .control
 option sparse
-noise v(out) Vdrive lin 2 100k 100.001k
+noise v(out) Vdrive dec 10 100k 1meg
 setplot noise1
 let vn_nv = 1e9*inoise_spectrum[0]
 echo "vn_100k_nv = $&vn_nv"

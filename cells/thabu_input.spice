@@ -1,12 +1,16 @@
 * thabu_input
 .subckt thabu_input vdd vss vbp inp inn first mirror
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10  $ ten units, 10 uA
+
+* TAIL
+* Units are m copies because the kit's threshold terms follow the whole width of one instance.
+XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10  $ ten units, 10 uA for 10 V/us into Cc
 
 * PAIR
-XM1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2  $ 90 um2 for offset, gm/ID near 20
+* n-well on vdd: body effect lifts VSG where the input is low and the drain headroom is short
+XM1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2  $ L 2 for first-stage gain, 180 um2 for offset
 XM2 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2
 
 * MIRROR
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=22 ps=34.16  $ weak inversion keeps VGS under 0.5 V
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=22 ps=34.16  $ 44 um2, weak inversion keeps VGS under 0.5 V, pole above fu
 XM4 first mirror vss vss sky130_fd_pr__nfet_01v8_lvt w=22 l=2 nf=4 ad=3.19 as=4.785 pd=22 ps=34.16
 .ends thabu_input

@@ -67,3 +67,13 @@ vbp abruptly and its drain node, held at VDD in fast mode, shares its charge
 with vbp. The figure is recorded by the function bench as ``glitch_mv`` and is
 not a row. A softer bank switch would slow the change and is left for a later
 revision.
+
+Wake-up excursion
+-----------------
+
+At wake-up the bias line falls from VDD through the unit diode, so the tail and
+the load come up together while first is still low from its clamp. The load then
+pulls the stage up before the first stage can turn the driver on, and out rises
+to about 1.1 V at tt before it settles to the input (1.2 us from en). The
+excursion stays inside the rail and the sample is not taken during wake-up. It
+is recorded as ``wake_ns`` and shows in ``doc/function_tt.png``.

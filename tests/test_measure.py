@@ -187,7 +187,17 @@ def function_waveforms(fast_goes_low=True):
 
 def test_function_fast_and_low_modes():
     figures = measure.function_figures(*function_waveforms())
-    assert list(figures) == ["settle_ns", "track_mv", "low_settle_ns", "low_track_mv"]
+    assert list(figures) == ["settle_ns", "track_mv", "rise_ns", "fall_ns", "track_high_mv", "track_low_mv",
+                             "low_settle_ns", "low_track_mv", "low_rise_ns", "low_fall_ns",
+                             "low_track_high_mv", "low_track_low_mv"]
+    assert figures["rise_ns"] == pytest.approx(settle_ns(10, 0.502), rel=0.01)          # 62.2 ns
+    assert figures["fall_ns"] == figures["settle_ns"]
+    assert figures["track_high_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["track_low_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["low_rise_ns"] == pytest.approx(settle_ns(40, 0.499), rel=0.01)      # 248.4 ns
+    assert figures["low_fall_ns"] == figures["low_settle_ns"]
+    assert figures["low_track_high_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["low_track_low_mv"] == pytest.approx(0.0, abs=0.01)
     assert figures["settle_ns"] == pytest.approx(settle_ns(12, 0.502), rel=0.01)      # 74.6 ns
     assert figures["track_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["low_settle_ns"] == pytest.approx(settle_ns(50, 0.499), rel=0.01)  # 310.6 ns

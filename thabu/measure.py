@@ -221,8 +221,16 @@ def function_figures(time, drive, out, fast, en, band=BAND):
         (fast_steps if value_at(time, fast, edge.time) > level else low_steps).append(step)
     figures = {}
     for prefix, steps, label in (("", fast_steps, "in fast mode"), ("low_", low_steps, "in low mode")):
-        figures[prefix + "settle_ns"] = max(worst(steps, rising, "settling", label) for rising in (True, False)) * 1e9
-        figures[prefix + "track_mv"] = max(worst(steps, rising, "track", label) for rising in (True, False)) * 1e3
+        rise = worst(steps, True, "settling", label) * 1e9
+        fall = worst(steps, False, "settling", label) * 1e9
+        track_high = worst(steps, True, "track", label) * 1e3
+        track_low = worst(steps, False, "track", label) * 1e3
+        figures[prefix + "settle_ns"] = max(rise, fall)
+        figures[prefix + "track_mv"] = max(track_high, track_low)
+        figures[prefix + "rise_ns"] = rise
+        figures[prefix + "fall_ns"] = fall
+        figures[prefix + "track_high_mv"] = track_high  # settled at the upper level (0.6 V)
+        figures[prefix + "track_low_mv"] = track_low  # settled at the lower level (0.1 V)
     return figures
 
 
