@@ -7,7 +7,7 @@ XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 
 * PAIR
 * n-well on vdd: body effect lifts VSG where the input is low and the drain headroom is short
-XM1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2  $ L 2 for first-stage gain, 180 um2 for offset
+XM1 mirror inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2  $ L 2 for first-stage gain, gm/ID near 17, 180 um2 for offset
 XM2 first inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=2 nf=6 ad=13.05 as=17.4 pd=90 ps=121.2
 
 * MIRROR

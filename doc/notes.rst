@@ -23,7 +23,7 @@ With a pfet_01v8_lvt pair of L = 1 um and an nfet_01v8_lvt driver of L =
 60 uA) held the second stage to 31 dB. At equal gate capacitance an nfet_01v8 of
 L = 0.5 um has an intrinsic gain of about 80, against about 50 for the lvt
 device, so the driver is now nfet_01v8 (W = 400 um, L = 0.5 um, gm/ID near 21)
-and the pair's L went to 2 um. The gain is 71.5 dB in fast mode and 69.5 dB in
+and the pair went to L = 2 um (W = 90 um, 180 um2, gm/ID near 17). The gain is 71.5 dB in fast mode and 69.5 dB in
 low mode at tt, and 70.4 and 69.0 dB at ff_hot.
 
 The driver's VGS (about 0.56 V) now sits above the mirror's (about 0.46 V), so

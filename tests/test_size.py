@@ -1,9 +1,3 @@
-"""thabu.size: the Miller procedure on known figures, and the table lookups.
-
-No ngspice here: the lookups run on a hand-made table with known answers,
-tests/cases/gmid_synthetic.csv (W = 2 um; L = 1 and 4 um).
-"""
-
 from pathlib import Path
 
 import pytest
@@ -11,14 +5,17 @@ import pytest
 from thabu import gmid, size
 
 CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parent.parent / "cells"
+SIZED_CELLS = ("thabu_input", "thabu_output", "thabu_bias", "thabu_miller")
 
 
+# hand-made table with known answers: W = 2 um, L = 1 and 4 um
 @pytest.fixture(scope="module")
 def tab():
     return gmid.read_table(CASES / "gmid_synthetic.csv")
 
 
-# ------------------------------------------------ the paper's own figures
+# THE PAPER'S FIGURES
 # "Design of Two Stage Ultra Low Power CMOS Operational Transconductance
 # Amplifier (OTA) Using 180 nm Technology", section IV: CL = 1 pF and
 # SR = 6.5 V/us (Table 1).  Its section III procedure, Cc = 0.2 CL
@@ -35,7 +32,7 @@ def test_paper_bias_current():
     assert size.tail_current(6.5e6, cc) == pytest.approx(1.3e-6)
 
 
-# ------------------------------------------------------ THABU's procedure
+# THABU'S PROCEDURE
 
 
 def test_thabu_system_figures():
@@ -84,23 +81,94 @@ def test_second_pole_full_formula():
 
 
 def test_offset_budget():
-    # pair of 90 um2 at 10.9 mV um: 1.6 mV; mirror of 45 um2 at 5.5 mV um: 1.16 mV
-    assert size.pair_offset_sigma(10.9e-3, 90) == pytest.approx(1.625e-3, rel=1e-3)
-    m = size.mirror_offset_sigma(5.5e-3, 45, 100e-6, 100e-6)
-    assert m == pytest.approx(1.159e-3, rel=1e-3)
-    assert size.mirror_offset_sigma(5.5e-3, 45, 50e-6, 100e-6) == pytest.approx(m / 2)
-    assert size.rss(1.625e-3, 1.159e-3) == pytest.approx(1.996e-3, rel=1e-3)
+    # pair of 180 um2 at 10.9 mV um: 1.149 mV; mirror of 44 um2 at 5.5 mV um: 1.173 mV
+    assert size.pair_offset_sigma(10.9e-3, 180) == pytest.approx(1.1489e-3, rel=1e-3)
+    m = size.mirror_offset_sigma(5.5e-3, 44, 100e-6, 100e-6)
+    assert m == pytest.approx(1.1726e-3, rel=1e-3)
+    assert size.mirror_offset_sigma(5.5e-3, 44, 50e-6, 100e-6) == pytest.approx(m / 2)
+    assert size.rss(1.1489e-3, 1.1726e-3) == pytest.approx(1.6417e-3, rel=1e-3)
+    assert size.PAIR.w * size.PAIR.l == pytest.approx(180)
+    assert size.MIRROR.w * size.MIRROR.l == pytest.approx(44)
 
 
-def test_fingers_and_grid():
-    assert size.fingers(193.9) == 10
-    assert size.fingers(22.5) == 2
-    assert size.fingers(31.9, even=False) == 2
-    assert size.fingers(41, even=False) == 3
-    assert size.on_grid(31.937, 2) == pytest.approx(31.94)
+# KIT PASSIVES
 
 
-# ------------------------------------- lookups on the synthetic table
+def test_res_high_po_by_hand():
+    # w = 1, l = 20 at 27 C: weff = 1 - 0.001 = 0.999 um
+    #   head = 345.8312 / (0.999 + 0.1558) = 299.473 ohm
+    #   body = 325 x 20.247 / 0.999 = 6586.862 ohm at 30 C,
+    #          x (1 - 3 x 0.514e-3 + 9 x 0.122e-5) = 0.998469 -> 6576.777 ohm
+    assert size.res_high_po(1.0, 20.0) == pytest.approx(6876.250, abs=0.01)
+    # at its tnom the body has no temperature term
+    assert size.res_high_po(1.0, 20.0, temp=30.0) == pytest.approx(299.473 + 6586.862, abs=0.01)
+    # w = 0.35 under 0.69: weff = 0.35 - 0.001 - 0.0672 x 0.34 = 0.326152 um
+    #   head = 345.8312 / 0.481952 = 717.564 ohm
+    #   body = 325 x 36.247 / 0.326152 = 36118.972 ohm, x 0.998469 -> 36063.673 ohm
+    assert size.res_high_po(0.35, 36.0) == pytest.approx(36781.237, abs=0.01)
+
+
+def test_built_rz_and_cc():
+    rz = size.built_rz()
+    # fast: XRF + (0.36 kohm // XRL) = 6876.25 + 356.51; low: XRF + XRL
+    assert rz["fast"] == pytest.approx(7232.76, abs=0.05)
+    assert rz["low"] == pytest.approx(43657.49, abs=0.05)
+    # cap_mim_m3_1 22.4 x 22.4 um: 2 fF/um2 x 22.55 x 22.55 um
+    assert size.mim_cap(22.4, 22.4) == pytest.approx(1.017005e-12, rel=1e-6)
+
+
+# SIZES AGAINST THE NETLISTS
+
+
+def netlist_instances():
+    """{instance: (kit device, {w, l, nf, m as written})} of the sized cells."""
+    out = {}
+    for cell in SIZED_CELLS:
+        for line in (CELLS / f"{cell}.spice").read_text().splitlines():
+            if not line.startswith("X"):
+                continue
+            tokens = line.split("$")[0].split()
+            kit = next(t for t in tokens if t.startswith("sky130_fd_pr__"))
+            params = dict(t.split("=", 1) for t in tokens if "=" in t)
+            sizes = {k: params[k] for k in ("w", "l", "nf", "m") if k in params}
+            if kit.startswith(("sky130_fd_pr__pfet", "sky130_fd_pr__nfet")):
+                sizes.setdefault("m", "1")
+            out[tokens[0]] = (kit, sizes)
+    return out
+
+
+def test_netlists_hold_the_design():
+    built = netlist_instances()
+    for name in ("XM1", "XM2", "XM3", "XM4", "XMT", "XM6", "XM7", "XMD", "XMB"):
+        assert name in built
+    assert size.netlist_sizes(size.parts(size.procedure())) == built
+
+
+def test_printed_rows_carry_netlist_sizes():
+    built = netlist_instances()
+    proc = size.procedure()
+    devices = size.parts(proc)
+    for m in devices.values():
+        m.op = dict.fromkeys(("gm_id", "gm", "gds", "vgs", "vdsat", "ic", "cgg"), 1.0)
+    rows = size.device_rows(size.Design(proc, devices, 1e-12, {}))
+    seen = set()
+    for row in rows:
+        for name in row[1].split(", "):
+            kit, sizes = built[name]
+            assert row[2:7] == [kit, sizes["w"], sizes["l"], sizes["nf"], sizes["m"]]
+            seen.add(name)
+    assert seen == {n for n in built if n.startswith("XM")}
+    lines = size.instance_lines(size.netlist_sizes(devices)).splitlines()
+    assert len(lines) == len(built)
+    for line in lines:
+        name, kit, *params = line.split()
+        expected = dict(built[name][1])
+        if expected.get("m") == "1":
+            del expected["m"]
+        assert (kit, dict(p.split("=") for p in params)) == (built[name][0], expected)
+
+
+# LOOKUPS ON THE SYNTHETIC TABLE
 
 
 def test_density_on_a_grid_point(tab):

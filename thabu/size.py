@@ -1,21 +1,3 @@
-"""THABU sizing: the two-stage Miller procedure, with devices from gm/ID tables.
-
-``python3 -m thabu.size`` prints the size table (markdown) for both modes.
-The netlists in cells/ are written by hand from it.
-
-The system figures follow the procedure of "Design of Two Stage Ultra Low
-Power CMOS Operational Transconductance Amplifier (OTA) Using 180 nm
-Technology", section III, with THABU's own ratios (architecture, "Sizing
-procedure"): Cc = 0.5 CL where the paper's equation 2 takes 0.2 CL, gm1 with
-GBW in hertz, gm6 = 12 gm1, and a nulling resistor that puts the zero at three
-times the unity-gain frequency.  The square-law sizing of the paper's
-equations 5 to 8 and 10 to 11 is replaced by lookups in the gm/ID tables that
-``python3 -m thabu.gmid`` makes from the kit's models.
-
-Units: SI everywhere, except W, L (um), areas (um2) and current densities
-(A/um), as in the tables.  Poles and zeros are in rad/s unless named _hz.
-"""
-
 from __future__ import annotations
 
 import math
@@ -26,47 +8,74 @@ from thabu import gmid
 
 TWO_PI = 2 * math.pi
 
-# ---------------------------------------------------------------- targets
+# TARGETS
 CL = 2.1e-12  # 2 pF sampling capacitor plus wiring and the load's drain
-CC_RATIO = 0.5  # Cc / CL (the paper's equation 2 uses 0.2)
-CC_STEP = 0.25e-12  # Cc rounded to this grid: 1.05 pF -> 1.0 pF
-SLEW_RATE = 10e6  # V/s, inside the amplifier (I_tail / Cc)
-GBW = 16e6  # Hz, unity-gain frequency target
-GM6_RATIO = 12  # gm6 / gm1, at least 10 by the paper's equation 9
-GM_ID_DRIVER = 20.0  # driver gm/ID: VDsat near 4 UT at 0.1 V out
-C1 = 0.55e-12  # first-stage output node budget (driver gate, drains, wiring)
-ZERO_RATIO = 3  # LHP zero at ZERO_RATIO times the unity-gain frequency
+CC_RATIO = 0.5  # Cc / CL; the paper's equation 2 takes 0.2
+CC_STEP = 0.25e-12  # 1.05 pF rounds to 1.0 pF
+SLEW_RATE = 10e6  # V/s inside the amplifier, I_tail / Cc
+GBW = 16e6  # Hz
+GM6_RATIO = 12  # at least 10 by the paper's equation 9
+GM_ID_DRIVER = 20.0  # sets the second-stage current, not the driver's W
+ZERO_RATIO = 3  # LHP zero at three times the unity-gain frequency
 LOW_MODE_DIV = 10  # low mode: every current divided by ten, Cc unchanged
-I_UNIT = 1e-6  # PMOS unit source current in fast mode (= the reference)
-I_REF = 1e-6  # reference current drawn out of iref
+I_UNIT = 1e-6  # PMOS unit source in fast mode
+I_REF = 1e-6  # drawn out of iref
 
-# offset budget: kit mismatch, sigma of VGS of one device, V um
-AVT = {"pfet_01v8_lvt": 10.9e-3, "nfet_01v8_lvt": 5.5e-3}
-PAIR_AREA = 90.0  # um2 per pair device
-MIRROR_AREA = 45.0  # um2 per mirror device
-
-PAIR = "pfet_01v8_lvt"
-MIRROR = "nfet_01v8_lvt"
-DRIVER = "nfet_01v8_lvt"
-SOURCE = "pfet_01v8"
-
-PAIR_LMIN = 0.35
-MIRROR_GM_ID_MIN = 15.0
-MIRROR_VGS_MAX_FF = 0.5  # V, at ff_hot
-DRIVER_LENGTHS = (0.15, 0.2, 0.25)  # short, to keep C1 small
-DRIVER_LENGTHS_SHOWN = (0.15, 0.2, 0.25, 0.35, 0.5, 0.75)
-SOURCE_L = 1.0  # um, for output resistance
-SOURCE_IC = 1.0
-
-FINGER_W_MAX = 20.0  # um; fingers of at least 7 um stay in the tables' width bin
-W_GRID = 0.01  # um
-
-# supplies and input levels of the corners, for the headroom figures
 SUPPLY = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+TEMP_TT = 27.0
 VIN_MIN, VIN_MID, VIN_MAX = 0.1, 0.35, 0.6
 
+# OFFSET
+AVT = {"pfet_01v8_lvt": 10.9e-3, "nfet_01v8_lvt": 5.5e-3}  # V um, sigma of VGS
 
-# ------------------------------------------- the procedure (section III)
+
+@dataclass(frozen=True)
+class Choice:
+    device: str
+    w: float  # um, the kit's w of one instance, all fingers
+    l: float
+    nf: int
+    reason: str
+
+
+# DEVICE CHOICES
+UNIT = Choice("pfet_01v8", 4.0, 1.0, 1,
+              "W 4 keeps vbp's capacitance small for wake-up and mode change, vdsat near 0.1 V")
+PAIR = Choice("pfet_01v8_lvt", 90.0, 2.0, 6,
+              "L 2 for the first stage's output resistance, 180 um2 for offset")
+MIRROR = Choice("nfet_01v8_lvt", 22.0, 2.0, 4,
+                "44 um2 for offset; larger puts the mirror pole too low for the ff_hot margin")
+DRIVER = Choice("nfet_01v8", 400.0, 0.5, 20,
+                "regular VT: higher gm/gds than lvt at equal Cgg, for the 66 dB row")
+DRIVER_ALTERNATIVE = "nfet_01v8_lvt"
+
+# Every source repeats the unit with m.  The kit's width-dependent threshold
+# terms make a ten-finger device carry 8.9 uA where ten units carry 10.0.
+
+# MILLER NETWORK
+CC_MIM = (22.4, 22.4)  # cap_mim_m3_1 w, l
+RZ_FAST = (1.0, 20.0)  # res_high_po w, l: above the formula's Rz, for the ff_hot margin
+RZ_LOW = (0.35, 36.0)  # res_high_po w, l: shorted by XNR in fast mode
+RZ_SWITCH = 360.0  # XNR on-resistance at tt, first near 0.56 V
+
+# KIT PASSIVES
+HIGH_PO_SHEET = 325.0  # ohm/sq, nominal body at its tnom
+HIGH_PO_HEAD = 345.8312  # ohm um, one head per resistor
+HIGH_PO_TC = (0.514e-3, 0.122e-5, 30.0)  # body tc1, tc2, tnom
+MIM_CAP_AREA = 2e-15  # F/um2
+MIM_GROW = 0.15  # um added to both w and l
+
+# SCHEMATIC, TT
+# Typed in from the signoff tt run of the schematic netlists, as (fast, low).
+SCHEMATIC_TT = {
+    "gain_db": (71.5, 69.5),
+    "fu_mhz": (12.7, 1.46),
+    "idd_ua": (71.5, 8.1),
+}
+SCHEMATIC_TT_OFFSET_SIGMA = 1.77e-3  # 30 mismatch samples
+
+
+# PROCEDURE
 
 
 def compensation_cap(cl: float, ratio: float = CC_RATIO, step: float | None = CC_STEP) -> float:
@@ -135,43 +144,122 @@ def rss(*xs: float) -> float:
     return math.sqrt(sum(x * x for x in xs))
 
 
-# ------------------------------------------------------ device sizing
+def parallel(a: float, b: float) -> float:
+    return a * b / (a + b)
+
+
+# KIT PASSIVES
+
+
+def res_high_po(w: float, l: float, temp: float = TEMP_TT, sheet: float = HIGH_PO_SHEET) -> float:
+    """sky130_fd_pr__res_high_po at nominal poly CD (ohm): one head plus the body.
+
+    weff = w - 0.001 - 0.0672 max(0.69 - w, 0); head = 345.8312 / (weff + 0.1558);
+    body = sheet (l + 0.247) / weff with tc1, tc2 about 30 C.
+    """
+    weff = w - 0.001 - 0.0672 * max(0.69 - w, 0.0)
+    head = HIGH_PO_HEAD / (weff + 0.1558)
+    tc1, tc2, tnom = HIGH_PO_TC
+    dt = temp - tnom
+    return head + sheet * (l + 0.247) / weff * (1 + tc1 * dt + tc2 * dt * dt)
+
+
+def mim_cap(w: float, l: float) -> float:
+    """sky130_fd_pr__cap_mim_m3_1 at nominal (F)."""
+    return MIM_CAP_AREA * (w + MIM_GROW) * (l + MIM_GROW)
+
+
+def built_rz() -> dict:
+    """The switched Rz: XRF in series with XRL, which XNR shorts in fast mode."""
+    rf, rl = res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
+    return {"rf": rf, "rl": rl, "fast": rf + parallel(RZ_SWITCH, rl), "low": rf + rl}
+
+
+# DEVICES
+
+
+@dataclass
+class Procedure:
+    cc: float
+    i_tail: float
+    gm1: float
+    gm6: float
+    i_2: float
+
+
+def procedure() -> Procedure:
+    cc = compensation_cap(CL)
+    i_tail = tail_current(SLEW_RATE, cc)
+    gm1 = input_gm(GBW, cc)
+    gm6 = driver_gm(gm1)
+    i_2 = round(gm6 / GM_ID_DRIVER / I_UNIT) * I_UNIT
+    return Procedure(cc, i_tail, gm1, gm6, i_2)
 
 
 @dataclass
 class Mos:
-    """One sized device (or a bank of units) at one current."""
-
     role: str
-    device: str
-    w: float  # total, um
-    l: float
-    nf: int
-    i_d: float  # A
-    units: int = 0  # number of unit sources, 0 if not a unit bank
-    note: str = ""
+    names: tuple  # netlist instances
+    choice: Choice
+    m: int
+    i_d: float  # A, all m copies
+    note: str
+    vsb: float = 0.0
     op: dict = field(default_factory=dict)
 
     @property
-    def area(self) -> float:
-        return self.w * self.l
+    def device(self) -> str:
+        return self.choice.device
 
     @property
-    def id_w(self) -> float:
-        return self.i_d / self.w
+    def w(self) -> float:
+        return self.choice.w
+
+    @property
+    def l(self) -> float:
+        return self.choice.l
+
+    @property
+    def nf(self) -> int:
+        return self.choice.nf
+
+    @property
+    def area(self) -> float:
+        return self.w * self.l * self.m
 
 
-def fingers(w: float, wmax: float = FINGER_W_MAX, even: bool = True) -> int:
-    """Fewest fingers (even for a matched pair) with W per finger <= wmax."""
-    nf = max(1, math.ceil(w / wmax - 1e-9))
-    if even and nf % 2:
-        nf += 1
-    return nf
+def parts(p: Procedure) -> dict:
+    tail_units = round(p.i_tail / I_UNIT)
+    load_units = round(p.i_2 / I_UNIT)
+    bank_units = LOW_MODE_DIV - 1
+    return {
+        "pair": Mos("M1, M2 input pair (each)", ("XM1", "XM2"), PAIR, 1, p.i_tail / 2,
+                    PAIR.reason),
+        "mirror": Mos("M3, M4 mirror (each)", ("XM3", "XM4"), MIRROR, 1, p.i_tail / 2,
+                      MIRROR.reason),
+        "driver": Mos("M6 driver", ("XM6",), DRIVER, 1, p.i_2, DRIVER.reason),
+        "tail": Mos("M5 tail", ("XMT",), UNIT, tail_units, tail_units * I_UNIT,
+                    f"{tail_units} units, SR x Cc"),
+        "load": Mos("M7 load", ("XM7",), UNIT, load_units, load_units * I_UNIT,
+                    f"{load_units} units, gm6 target / {GM_ID_DRIVER:g}"),
+        "diode": Mos("bias diode (the unit)", ("XMD",), UNIT, 1, I_REF, UNIT.reason),
+        "bank": Mos("bias bank, low mode only", ("XMB",), UNIT, bank_units,
+                    I_REF * bank_units / LOW_MODE_DIV,
+                    f"joined to the diode in low mode: {LOW_MODE_DIV} units share iref"),
+    }
 
 
-def on_grid(w: float, nf: int) -> float:
-    """Total W with the finger width on the manufacturing grid."""
-    return round(w / nf / W_GRID) * W_GRID * nf
+def netlist_sizes(devices: dict) -> dict:
+    """Instance -> (kit device, {parameter: text}) as the netlists write them."""
+    out = {}
+    for m in devices.values():
+        values = {"w": f"{m.w:g}", "l": f"{m.l:g}", "nf": str(m.nf), "m": str(m.m)}
+        for name in m.names:
+            out[name] = ("sky130_fd_pr__" + m.device, values)
+    for name, device, (w, l) in (("XRF", "res_high_po", RZ_FAST), ("XRL", "res_high_po", RZ_LOW),
+                                 ("XCC", "cap_mim_m3_1", CC_MIM)):
+        out[name] = ("sky130_fd_pr__" + device, {"w": f"{w:g}", "l": f"{l:g}"})
+    return out
 
 
 def operating_point(device: str, w: float, l: float, i_d: float, corner: str = "tt",
@@ -194,231 +282,129 @@ def operating_point(device: str, w: float, l: float, i_d: float, corner: str = "
     }
 
 
-def _finish(m: Mos, even: bool = True) -> Mos:
-    m.nf = fingers(m.w, even=even)
-    m.w = on_grid(m.w, m.nf)
-    m.op = operating_point(m.device, m.w, m.l, m.i_d)
-    return m
+def device_op(m: Mos, div: float = 1.0, corner: str = "tt", vds: float = gmid.VDS_MAIN,
+              vsb: float = 0.0) -> dict:
+    return operating_point(m.device, m.w * m.m, m.l, m.i_d / div, corner=corner, vds=vds,
+                           vsb=vsb)
 
 
-def size_pair(i_d: float, gm_id: float, area: float, lmin: float = PAIR_LMIN) -> Mos:
-    """Input device: W from the density at gm/ID, L (tabulated) for the area."""
-    best = None
-    for l in gmid.load(PAIR).lengths:
-        if l < lmin - 1e-9:
-            continue
-        w = i_d / gmid.current_density(PAIR, l, gm_id)
-        err = abs(math.log(w * l / area))
-        if best is None or err < best[0]:
-            best = (err, w, l)
-    _, w, l = best
-    return _finish(Mos("M1, M2 input pair (each)", PAIR, w, l, 0, i_d,
-                       note=f"gm/ID {gm_id:.1f}, area near {area:g} um2"))
-
-
-def size_mirror(i_d: float, area: float, gm_id_target: float) -> Mos:
-    """Mirror load: W = area / L; pick the tabulated L whose gm/ID is nearest
-    the pair's, with gm/ID >= MIRROR_GM_ID_MIN and VGS < MIRROR_VGS_MAX_FF at ff_hot."""
-    best = None
-    for l in gmid.load(MIRROR).lengths:
-        w = area / l
-        try:
-            g = gmid.gm_id_at(MIRROR, l, i_d / w)
-            v_ff = gmid.vgs_at(MIRROR, l, id_w=i_d / w, corner="ff_hot")
-        except gmid.GmidError:
-            continue
-        if g < MIRROR_GM_ID_MIN or v_ff >= MIRROR_VGS_MAX_FF:
-            continue
-        err = abs(g - gm_id_target)
-        if best is None or err < best[0]:
-            best = (err, w, l)
-    if best is None:
-        raise gmid.GmidError("no mirror length meets gm/ID and the ff_hot VGS limit")
-    _, w, l = best
-    return _finish(Mos("M3, M4 mirror (each)", MIRROR, w, l, 0, i_d,
-                       note=f"area near {area:g} um2, VGS < {MIRROR_VGS_MAX_FF} V at ff_hot"))
-
-
-def driver_candidate(l: float, i_d: float, gm_id: float) -> Mos:
-    w = i_d / gmid.current_density(DRIVER, l, gm_id)
-    return _finish(Mos("M6 driver", DRIVER, w, l, 0, i_d, note=f"gm/ID {gm_id:.1f}, short L"),
-                   even=False)
-
-
-def size_driver(i_d: float, gm_id: float, lengths=DRIVER_LENGTHS) -> Mos:
-    """Driver: the longest of the short lengths (best gain at 0.1 V out);
-    its Cgg is reported against the C1 budget."""
-    return driver_candidate(max(lengths), i_d, gm_id)
-
-
-def size_unit_source(i_unit: float = I_UNIT, l: float = SOURCE_L, ic: float = SOURCE_IC) -> Mos:
-    """PMOS unit source on vbp: W = L I / (IC Ispec) at tt."""
-    w = l * i_unit / (ic * gmid.specific_current(SOURCE, l))
-    w = round(w / W_GRID) * W_GRID
-    m = Mos("unit source (1 finger)", SOURCE, w, l, 1, i_unit, units=1,
-            note=f"IC {ic:g} at tt")
-    m.op = operating_point(SOURCE, w, l, i_unit)
-    return m
-
-
-def source_bank(unit: Mos, units: int, role: str, note: str = "",
-                current: float | None = None) -> Mos:
-    """A bank of unit fingers: same finger W and L as the unit.  It carries
-    units x the unit current unless another current is given."""
-    i_d = unit.i_d * units if current is None else current
-    m = Mos(role, unit.device, unit.w * units, unit.l, units, i_d, units=units, note=note)
-    m.op = operating_point(m.device, m.w, m.l, m.i_d)
-    return m
-
-
-# ----------------------------------------------------------- the design
-
-
-@dataclass
-class Design:
-    cc: float
-    i_tail: float
-    i_2: float
-    gm1_target: float
-    gm6_target: float
-    pair: Mos
-    mirror: Mos
-    driver: Mos
-    unit: Mos
-    tail: Mos
-    load: Mos
-    bank_fast: Mos
-    bank_low: Mos
-
-
-def design() -> Design:
-    cc = compensation_cap(CL)
-    i_tail = tail_current(SLEW_RATE, cc)
-    gm1 = input_gm(GBW, cc)
-    gm6 = driver_gm(gm1)
-    i_1 = i_tail / 2
-    i_2 = round(gm6 / GM_ID_DRIVER / I_UNIT) * I_UNIT
-    pair = size_pair(i_1, gm1 / i_1, PAIR_AREA)
-    mirror = size_mirror(i_1, MIRROR_AREA, pair.op["gm_id"])
-    driver = size_driver(i_2, gm6 / i_2)
-    unit = size_unit_source()
-    unit.role = "unit source (1 finger)"
-    n_tail = round(i_tail / I_UNIT)
-    n_load = round(i_2 / I_UNIT)
-    tail = source_bank(unit, n_tail, "M5 tail", f"{n_tail} units")
-    load = source_bank(unit, n_load, "M7 load", f"{n_load} units")
-    bank_fast = source_bank(unit, 1, "Mb bias bank, fast mode", "1 unit carries iref",
-                            current=I_REF)
-    bank_low = source_bank(unit, LOW_MODE_DIV, "Mb bias bank, low mode",
-                           f"{LOW_MODE_DIV} units share iref", current=I_REF)
-    return Design(cc, i_tail, i_2, gm1, gm6, pair, mirror, driver, unit, tail, load,
-                  bank_fast, bank_low)
-
-
-def mode_figures(d: Design, div: float = 1.0, c1: float = C1, vin: float = VIN_MID,
-                 vdd: float = SUPPLY["tt"]) -> dict:
-    """System figures of one mode at tt: every current divided by div, Cc unchanged.
-
-    Small-signal figures are at VDS 0.5 V; the DC gain is at the operating
-    point of the follower at vin (= out), with the pair's body effect.
-    """
-    def op(m: Mos, vds=gmid.VDS_MAIN):
-        return operating_point(m.device, m.w, m.l, m.i_d / div, vds=vds)
-
-    p, mi, dr = op(d.pair), op(d.mirror), op(d.driver)
-    gm1, gm3, gm6 = p["gm"], mi["gm"], dr["gm"]
-    rz = nulling_resistor(gm1, gm6)
-    wu = unity_gain(gm1, d.cc)
-    p2 = second_pole(gm6, d.cc, c1, CL)
-    z = lhp_zero(rz, gm6, d.cc)
-    c3 = 2 * mi["cgg"] + mi["cdd"] + mi["cjd"] + p["cdd"] + p["cjd"]
-    # DC gain at the operating point: first = VGS6, pair source = vin + VSG1
-    vsg1 = pair_vsg(d, "tt", vdd, vin, div)
-    vds = {"pair": vin + vsg1 - dr["vgs"], "mirror": dr["vgs"], "driver": vin,
-           "load": min(vdd - vin, max(gmid.VDS_VALUES))}
-    p_op = op(d.pair, vds["pair"])
-    m_op = op(d.mirror, vds["mirror"])
-    d_op = op(d.driver, vds["driver"])
-    l_op = op(d.load, vds["load"])
-    a1 = p_op["gm"] / (p_op["gds"] + m_op["gds"])
-    a2 = d_op["gm"] / (d_op["gds"] + l_op["gds"])
-    a1_05 = gm1 / (p["gds"] + mi["gds"])
-    a2_05 = gm6 / (dr["gds"] + op(d.load)["gds"])
-    dr01, ld_hi = op(d.driver, vds=0.1), op(d.load, vds=min(vdd - 0.1, max(gmid.VDS_VALUES)))
-    return {
-        "i_tail": d.i_tail / div, "i_2": d.i_2 / div,
-        "i_dd": (d.i_tail + d.i_2) / div + I_REF,
-        "gm1": gm1, "gm3": gm3, "gm6": gm6, "gm6_gm1": gm6 / gm1,
-        "fu": hz(wu), "p2": hz(p2), "p2_fu": p2 / wu,
-        "rz": rz, "zero": hz(z), "zero_fu": z / wu,
-        "rzc1": hz(rz_pole(rz, c1)), "rzc1_fu": rz_pole(rz, c1) / wu,
-        "c3": c3, "p3": hz(gm3 / c3), "p3_fu": gm3 / c3 / wu,
-        "vds": vds, "a1": a1, "a2": a2, "a_db": 20 * math.log10(a1 * a2),
-        "a1_05": a1_05, "a2_05": a2_05, "a_db_05": 20 * math.log10(a1_05 * a2_05),
-        "a2_low_out": dr01["gm"] / (dr01["gds"] + ld_hi["gds"]),
-        "sys_off": (dr["vgs"] - mi["vgs"]) / a1, "slew": d.i_tail / div / d.cc,
-        "vgs3": mi["vgs"], "vgs6": dr["vgs"],
-    }
-
-
-def pair_vsg(d: Design, corner: str, vdd: float, vin: float, div: float = 1.0) -> float:
+def pair_vsg(pair: Mos, corner: str, vdd: float, vin: float, div: float = 1.0) -> float:
     """Pair VSG with its n-well on VDD: VS = vin + VSG(VSB = VDD - VS), solved."""
-    j = d.pair.i_d / div / d.pair.w
-    vsg = gmid.vgs_at(PAIR, d.pair.l, id_w=j, corner=corner)
+    j = pair.i_d / div / pair.w
+    vsg = gmid.vgs_at(pair.device, pair.l, id_w=j, corner=corner)
     for _ in range(30):
-        vsb = min(max(vdd - vin - vsg, 0.0), max(gmid.VSB_EXTRA))
-        new = gmid.vgs_at(PAIR, d.pair.l, id_w=j, corner=corner, vsb=vsb)
+        new = gmid.vgs_at(pair.device, pair.l, id_w=j, corner=corner,
+                          vsb=pair_vsb(vdd, vin, vsg))
         if abs(new - vsg) < 1e-5:
             break
         vsg = 0.5 * (vsg + new)
     return vsg
 
 
+def pair_vsb(vdd: float, vin: float, vsg: float) -> float:
+    return min(max(vdd - vin - vsg, 0.0), max(gmid.VSB_EXTRA))
+
+
+@dataclass
+class Design:
+    proc: Procedure
+    devices: dict
+    cc: float  # built
+    rz: dict
+
+
+def design() -> Design:
+    p = procedure()
+    devices = parts(p)
+    pair = devices["pair"]
+    vdd = SUPPLY["tt"]
+    pair.vsb = pair_vsb(vdd, VIN_MID, pair_vsg(pair, "tt", vdd, VIN_MID))
+    for m in devices.values():
+        m.op = device_op(m, vsb=m.vsb)
+    return Design(p, devices, mim_cap(*CC_MIM), built_rz())
+
+
+# SYSTEM FIGURES
+
+
+def mode_figures(d: Design, mode: str = "fast", vin: float = VIN_MID,
+                 vdd: float = SUPPLY["tt"]) -> dict:
+    """Figures of one mode at tt in the follower at vin; low mode divides every current by ten.
+
+    The pair sits at its body bias (curves at VDS 0.5 V), M3 at VDS 0.5 V,
+    M4 at VGS6, the driver at vin and the load at VDD - vin.
+    """
+    div = 1.0 if mode == "fast" else LOW_MODE_DIV
+    dv = d.devices
+    vsg1 = pair_vsg(dv["pair"], "tt", vdd, vin, div)
+    pr = device_op(dv["pair"], div, vsb=pair_vsb(vdd, vin, vsg1))
+    mi = device_op(dv["mirror"], div)
+    dr = device_op(dv["driver"], div, vds=vin)
+    m4 = device_op(dv["mirror"], div, vds=dr["vgs"])
+    ld = device_op(dv["load"], div, vds=min(vdd - vin, max(gmid.VDS_VALUES)))
+    dr01 = device_op(dv["driver"], div, vds=0.1)
+    ld01 = device_op(dv["load"], div, vds=min(vdd - 0.1, max(gmid.VDS_VALUES)))
+    gm1, gm3, gm6 = pr["gm"], mi["gm"], dr["gm"]
+
+    # first node and mirror node, junctions at one finger's geometry
+    c1 = dr["cgg"] + pr["cdd"] + pr["cjd"] + m4["cdd"] + m4["cjd"]
+    c3 = 2 * mi["cgg"] + mi["cdd"] + mi["cjd"] + pr["cdd"] + pr["cjd"]
+
+    wu = unity_gain(gm1, d.cc)
+    p2 = second_pole(gm6, d.cc, c1, CL)
+    rz = d.rz[mode]
+    z = lhp_zero(rz, gm6, d.cc)
+    a1 = gm1 / (pr["gds"] + m4["gds"])
+    a2 = gm6 / (dr["gds"] + ld["gds"])
+    return {
+        "i_tail": d.proc.i_tail / div, "i_2": d.proc.i_2 / div,
+        "i_dd": (d.proc.i_tail + d.proc.i_2) / div + I_REF,
+        "slew": d.proc.i_tail / div / d.cc,
+        "gm1": gm1, "gm3": gm3, "gm6": gm6, "gm6_gm1": gm6 / gm1,
+        "fu": hz(wu), "c1": c1, "p2": hz(p2), "p2_fu": p2 / wu,
+        "rz_formula": nulling_resistor(gm1, gm6), "rz": rz,
+        "zero": hz(z), "zero_fu": z / wu, "rzc1_fu": rz_pole(rz, c1) / wu,
+        "c3": c3, "p3": hz(gm3 / c3), "p3_fu": gm3 / c3 / wu,
+        "a1": a1, "a2": a2, "a_db": 20 * math.log10(a1 * a2),
+        "a2_low_out": dr01["gm"] / (dr01["gds"] + ld01["gds"]),
+        "vgs3": mi["vgs"], "vgs6": dr["vgs"], "sys_off": (dr["vgs"] - mi["vgs"]) / a1,
+    }
+
+
+# HEADROOM
+
+
 def headroom(d: Design, corner: str) -> dict:
-    """Static headroom at a corner (fast-mode currents)."""
+    """Static headroom at a corner, fast-mode currents."""
     vdd = SUPPLY[corner]
+    dv = d.devices
 
-    def at(m: Mos, vds=gmid.VDS_MAIN):
-        return operating_point(m.device, m.w, m.l, m.i_d, corner=corner, vds=vds)
+    def at(name: str, vds: float = gmid.VDS_MAIN) -> dict:
+        return device_op(dv[name], corner=corner, vds=vds)
 
-    mi, tl, un = at(d.mirror), at(d.tail), at(d.unit)
-    lo = pair_vsg(d, corner, vdd, VIN_MIN)
-    hi = pair_vsg(d, corner, vdd, VIN_MAX)
-    pr = at(d.pair, vds=0.2)
-    dr01, ld = at(d.driver, vds=0.1), at(d.load, vds=0.9)
-    dr_lo = at(d.driver, vds=VIN_MIN)  # out (= in) at its lowest
+    mi, tl = at("mirror"), at("tail")
+    lo = pair_vsg(dv["pair"], corner, vdd, VIN_MIN)
+    hi = pair_vsg(dv["pair"], corner, vdd, VIN_MAX)
+    pr = at("pair", vds=0.2)
+    dr01, ld = at("driver", vds=0.1), at("load", vds=0.9)
     return {
         "vdd": vdd,
-        "vgs6_lo": dr_lo["vgs"],
-        "vsd2_lo": VIN_MIN + lo - dr_lo["vgs"],
-        "vsg_src": un["vgs"], "vbp": vdd - un["vgs"], "vdsat_src": tl["vdsat"],
+        "vsg_src": tl["vgs"], "vbp": vdd - tl["vgs"], "vdsat_src": tl["vdsat"],
         "vsg1_lo": lo, "vsg1_hi": hi, "vdsat1": pr["vdsat"],
-        "vgs3": mi["vgs"],
+        "vgs3": mi["vgs"], "vgs6_lo": dr01["vgs"],
         "vsd1_lo": VIN_MIN + lo - mi["vgs"],
+        "vsd2_lo": VIN_MIN + lo - dr01["vgs"],
         "vsd5_hi": vdd - VIN_MAX - hi,
         "a2_low_out": dr01["gm"] / (dr01["gds"] + ld["gds"]),
         "vdsat6": dr01["vdsat"],
     }
 
 
-# ------------------------------------------------------------ printing
+# REPORT
 
 
 def _f(x: float, nd: int = 2) -> str:
     return f"{x:.{nd}f}"
-
-
-def device_rows(d: Design) -> list:
-    rows = []
-    for m in (d.pair, d.mirror, d.driver, d.tail, d.load, d.unit, d.bank_fast, d.bank_low):
-        o = m.op
-        rows.append([
-            m.role, "sky130_fd_pr__" + m.device, _f(m.w), _f(m.l), str(m.nf), _f(m.w / m.nf),
-            _f(m.i_d * 1e6, 1), _f(o["gm_id"], 1), _f(o["gm"] * 1e6, 1), _f(o["vgs"], 3),
-            _f(o["vdsat"], 3), _f(o["ic"], 2), _f(m.area, 1), _f(o["gm"] / o["gds"], 0),
-            _f(o["cgg"] * 1e15, 1), m.note,
-        ])
-    return rows
 
 
 def table(head: list, rows: list) -> str:
@@ -427,105 +413,157 @@ def table(head: list, rows: list) -> str:
     return "\n".join(out)
 
 
-def instance_lines(d: Design) -> str:
+def device_rows(d: Design) -> list:
+    sizes = netlist_sizes(d.devices)
+    rows = []
+    for m in d.devices.values():
+        o = m.op
+        kit, s = sizes[m.names[0]]
+        rows.append([
+            m.role, ", ".join(m.names), kit, s["w"], s["l"], s["nf"], s["m"],
+            _f(m.i_d * 1e6, 1), _f(o["gm_id"], 1), _f(o["gm"] * 1e6, 1), _f(o["vgs"], 3),
+            _f(o["vdsat"], 3), _f(o["ic"], 2), _f(m.area, 0), _f(o["gm"] / o["gds"], 0),
+            _f(o["cgg"] * 1e15, 0), m.note,
+        ])
+    return rows
+
+
+def driver_rows(d: Design) -> list:
+    driver = d.devices["driver"]
+    vgs3 = d.devices["mirror"].op["vgs"]
+    rows = []
+    for device in (DRIVER.device, DRIVER_ALTERNATIVE):
+        o = operating_point(device, driver.w, driver.l, driver.i_d)
+        o01 = operating_point(device, driver.w, driver.l, driver.i_d, vds=0.1)
+        rows.append(["sky130_fd_pr__" + device, _f(o["gm_id"], 1), _f(o["vgs"], 3),
+                     _f(o["cgg"] * 1e15, 0), _f(o["gm"] / o["gds"], 0),
+                     _f(o01["gm"] / o01["gds"], 1), _f((o["vgs"] - vgs3) * 1e3, 0),
+                     "chosen" if device == DRIVER.device else ""])
+    return rows
+
+
+def instance_lines(sizes: dict) -> str:
     out = []
-    for name, m in (("XM1/XM2", d.pair), ("XM3/XM4", d.mirror), ("XM6", d.driver),
-                    ("XM5", d.tail), ("XM7", d.load), ("XMb unit", d.unit)):
-        g = gmid.diffusion(m.w, m.nf)
-        out.append(f"{name:9s} sky130_fd_pr__{m.device} w={m.w:.2f} l={m.l:.2f} nf={m.nf} "
-                   f"ad={g['ad']:.4g} as={g['as']:.4g} pd={g['pd']:.4g} ps={g['ps']:.4g}")
+    for name, (kit, s) in sizes.items():
+        params = " ".join(f"{k}={v}" for k, v in s.items() if not (k == "m" and v == "1"))
+        out.append(f"{name:4s} {kit} {params}")
     return "\n".join(out)
 
 
+def both(pair: tuple, unit: str) -> str:
+    return f"{pair[0]:g} / {pair[1]:g} {unit}"
+
+
 def report(d: Design) -> str:
-    fast, low = mode_figures(d, 1.0), mode_figures(d, LOW_MODE_DIV)
-    est_c1 = (d.driver.op["cgg"] + d.pair.op["cdd"] + d.pair.op["cjd"]
-              + d.mirror.op["cdd"] + d.mirror.op["cjd"])
-    fast_est = mode_figures(d, 1.0, c1=est_c1)
-    s_pair = pair_offset_sigma(AVT[PAIR], d.pair.area)
-    s_mir = mirror_offset_sigma(AVT[MIRROR], d.mirror.area, fast["gm3"], fast["gm1"])
+    fast, low = mode_figures(d, "fast"), mode_figures(d, "low")
+    p, dv = d.proc, d.devices
+    s_pair = pair_offset_sigma(AVT[PAIR.device], dv["pair"].area)
+    s_mir = mirror_offset_sigma(AVT[MIRROR.device], dv["mirror"].area, fast["gm3"], fast["gm1"])
+    sch = SCHEMATIC_TT
     L = []
     L.append("# THABU sizes\n")
-    L.append("gm/ID tables at tt, 27 C, VDS 0.5 V, VSB 0 (build/gmid). Currents are fast "
-             "mode; low mode divides every current by ten with the same devices. "
-             "W is the total width (the kit's w), L in um, W/finger = W/nf.\n")
+    L.append("Estimates from the gm/ID tables (build/gmid) at tt, 27 C: devices of W = 10 um "
+             "and one finger, scaled by width. Currents are fast mode; low mode divides every "
+             "current by ten with the same devices. W is the kit's w of one instance (all "
+             "fingers), L in um, m the copies of the unit source. Device figures are at "
+             f"VDS 0.5 V, the pair at its body bias in the follower at {VIN_MID} V "
+             f"(well on VDD, VSB {dv['pair'].vsb:.2f} V). PMOS voltages are magnitudes.\n")
     L.append("## Devices\n")
-    L.append(table(["device", "type", "W", "L", "nf", "W/f", "ID uA", "gm/ID", "gm uS",
-                    "abs VGS V", "vdsat V", "IC", "area um2", "gm/gds", "Cgg fF", "note"],
+    L.append(table(["device", "instance", "type", "W", "L", "nf", "m", "ID uA", "gm/ID",
+                    "gm uS", "VGS V", "vdsat V", "IC", "area um2", "gm/gds", "Cgg fF", "reason"],
                    device_rows(d)))
-    L.append("\nPMOS sources: all on vbp at one density, unit = 1 finger "
-             f"W {d.unit.w:.2f} x L {d.unit.l:.2f} (IC {d.unit.op['ic']:.2f} at tt, "
-             f"Ispec {gmid.specific_current(SOURCE, SOURCE_L) * 1e9:.0f} nA per square). "
-             f"Tail = {d.tail.units} units, load = {d.load.units} units, bias bank = 1 unit "
-             f"(fast) or {LOW_MODE_DIV} units (low: 1 always on + {LOW_MODE_DIV - 1} "
-             "switched in); in low mode each unit carries 0.1 uA.\n")
-    L.append("Instance parameters (ad/as/pd/ps for shared inner diffusions, 0.29 um ends):\n")
-    L.append("```\n" + instance_lines(d) + "\n```\n")
-    L.append("## System figures\n")
+    L.append(f"\nPMOS sources: every one is the unit (W {UNIT.w:g}, L {UNIT.l:g}, one finger) "
+             "repeated with m, on vbp at one density. A ten-finger device is not ten units: "
+             "the kit's width-dependent threshold terms make it carry 8.9 uA where ten units "
+             f"carry 10.0. In low mode XMB joins XMD, so {LOW_MODE_DIV} units share iref and "
+             "each carries 0.1 uA. Cgg includes the overlaps; Cgg and gm are for all m "
+             "copies.\n")
+    L.append("## Instances\n")
+    L.append("```\n" + instance_lines(netlist_sizes(dv)) + "\n```\n")
+
+    L.append("## System figures (estimates)\n")
+    L.append("The schematic column holds fast / low figures of the signoff tt run of the "
+             "schematic netlists, for comparison.\n")
+    rz = d.rz
     rows = [
-        ["CL", "2.10 pF", "2.10 pF", "2 pF sample + wiring + load drain"],
-        ["Cc", f"{d.cc * 1e12:.2f} pF", f"{d.cc * 1e12:.2f} pF",
+        ["CL", "2.10 pF", "2.10 pF", "", "2 pF sample + wiring + load drain"],
+        ["Cc, procedure", f"{p.cc * 1e12:.2f} pF", f"{p.cc * 1e12:.2f} pF", "",
          f"{CC_RATIO} CL on a {CC_STEP * 1e12:g} pF grid (paper eq. 2 uses 0.2 CL)"],
-        ["I_tail", f"{fast['i_tail'] * 1e6:.1f} uA", f"{low['i_tail'] * 1e6:.2f} uA",
+        ["Cc, built", f"{d.cc * 1e12:.3f} pF", f"{d.cc * 1e12:.3f} pF", "",
+         f"cap_mim_m3_1 {CC_MIM[0]:g} x {CC_MIM[1]:g} um, kit model"],
+        ["I_tail", f"{fast['i_tail'] * 1e6:.1f} uA", f"{low['i_tail'] * 1e6:.2f} uA", "",
          f"SR x Cc, SR {SLEW_RATE / 1e6:g} V/us (eq. 3)"],
-        ["I second stage", f"{fast['i_2'] * 1e6:.1f} uA", f"{low['i_2'] * 1e6:.2f} uA",
-         f"gm6 / {GM_ID_DRIVER:g} on the 1 uA unit grid"],
+        ["I second stage", f"{fast['i_2'] * 1e6:.1f} uA", f"{low['i_2'] * 1e6:.2f} uA", "",
+         f"gm6 target / {GM_ID_DRIVER:g} on the 1 uA unit grid"],
         ["slew rate inside", f"{fast['slew'] / 1e6:.1f} V/us", f"{low['slew'] / 1e6:.2f} V/us",
-         "I_tail / Cc"],
-        ["gm1 target", f"{d.gm1_target * 1e6:.1f} uS", "", f"2 pi {GBW / 1e6:g} MHz Cc (eq. 4)"],
-        ["gm6 target", f"{d.gm6_target * 1e3:.3f} mS", "", f"{GM6_RATIO} gm1 (eq. 9)"],
-        ["gm1 (tables)", f"{fast['gm1'] * 1e6:.1f} uS", f"{low['gm1'] * 1e6:.2f} uS", ""],
-        ["gm3 (tables)", f"{fast['gm3'] * 1e6:.1f} uS", f"{low['gm3'] * 1e6:.2f} uS", ""],
-        ["gm6 (tables)", f"{fast['gm6'] * 1e3:.3f} mS", f"{low['gm6'] * 1e3:.4f} mS", ""],
-        ["gm6/gm1", f"{fast['gm6_gm1']:.1f}", f"{low['gm6_gm1']:.1f}", "at least 10"],
-        ["fu = gm1/(2 pi Cc)", f"{fast['fu'] / 1e6:.2f} MHz", f"{low['fu'] / 1e6:.3f} MHz", ""],
-        ["p2 (C1 0.55 pF)", f"{fast['p2'] / 1e6:.1f} MHz", f"{low['p2'] / 1e6:.2f} MHz",
+         "", "I_tail / Cc"],
+        ["gm1 target", f"{p.gm1 * 1e6:.1f} uS", "", "",
+         f"2 pi {GBW / 1e6:g} MHz Cc (eq. 4)"],
+        ["gm6 target", f"{p.gm6 * 1e3:.3f} mS", "", "", f"{GM6_RATIO} gm1 (eq. 9)"],
+        ["gm1", f"{fast['gm1'] * 1e6:.1f} uS", f"{low['gm1'] * 1e6:.2f} uS", "",
+         "L 2 trades gm1 for first-stage gain"],
+        ["gm3", f"{fast['gm3'] * 1e6:.1f} uS", f"{low['gm3'] * 1e6:.2f} uS", "", ""],
+        ["gm6", f"{fast['gm6'] * 1e3:.3f} mS", f"{low['gm6'] * 1e3:.4f} mS", "", ""],
+        ["gm6/gm1", f"{fast['gm6_gm1']:.1f}", f"{low['gm6_gm1']:.1f}", "", "at least 10"],
+        ["fu = gm1/(2 pi Cc)", f"{fast['fu'] / 1e6:.2f} MHz", f"{low['fu'] / 1e6:.3f} MHz",
+         both(sch["fu_mhz"], "MHz"), "built Cc"],
+        ["C1 (first node)", f"{fast['c1'] * 1e15:.0f} fF", f"{low['c1'] * 1e15:.0f} fF", "",
+         "driver Cgg + M2, M4 drains; Cc not included"],
+        ["p2", f"{fast['p2'] / 1e6:.1f} MHz", f"{low['p2'] / 1e6:.2f} MHz", "",
          "gm6 Cc / (C1 CL + Cc (C1 + CL))"],
-        ["p2/fu", f"{fast['p2_fu']:.2f}", f"{low['p2_fu']:.2f}", ""],
-        ["Rz", f"{fast['rz'] / 1e3:.2f} kohm", f"{low['rz'] / 1e3:.1f} kohm",
-         f"1/gm6 + 1/({ZERO_RATIO} gm1)"],
-        ["Rz segments", f"{fast['rz'] / 1e3:.2f} kohm",
-         f"+ {(low['rz'] - fast['rz']) / 1e3:.1f} kohm", "fast segment, low-mode segment"],
-        ["zero", f"{fast['zero'] / 1e6:.1f} MHz", f"{low['zero'] / 1e6:.2f} MHz",
+        ["p2/fu", f"{fast['p2_fu']:.2f}", f"{low['p2_fu']:.2f}", "", ""],
+        ["Rz, formula", f"{fast['rz_formula'] / 1e3:.2f} kohm",
+         f"{low['rz_formula'] / 1e3:.1f} kohm", "", f"1/gm6 + 1/({ZERO_RATIO} gm1)"],
+        ["Rz, built", f"{rz['fast'] / 1e3:.2f} kohm", f"{rz['low'] / 1e3:.1f} kohm", "",
+         "XRF + (XNR // XRL); XRF + XRL"],
+        ["zero, built Rz", f"{fast['zero'] / 1e6:.1f} MHz", f"{low['zero'] / 1e6:.2f} MHz", "",
          "1 / (2 pi Cc (Rz - 1/gm6))"],
-        ["zero/fu", f"{fast['zero_fu']:.2f}", f"{low['zero_fu']:.2f}", ""],
-        ["Rz C1 pole/fu", f"{fast['rzc1_fu']:.2f}", f"{low['rzc1_fu']:.2f}", "C1 0.55 pF"],
-        ["C3 (mirror node)", f"{fast['c3'] * 1e15:.0f} fF", f"{low['c3'] * 1e15:.0f} fF",
-         "2 Cgg3 + Cdd3 + Cdd1 + junctions"],
+        ["zero/fu, built Rz", f"{fast['zero_fu']:.2f}", f"{low['zero_fu']:.2f}", "",
+         f"{ZERO_RATIO:.2f} with the formula's Rz"],
+        ["Rz C1 pole/fu, built Rz", f"{fast['rzc1_fu']:.2f}", f"{low['rzc1_fu']:.2f}", "", ""],
+        ["C3 (mirror node)", f"{fast['c3'] * 1e15:.0f} fF", f"{low['c3'] * 1e15:.0f} fF", "",
+         "2 Cgg3 + M3, M1 drains"],
         ["p3 = gm3/C3, p3/fu", f"{fast['p3'] / 1e6:.1f} MHz, {fast['p3_fu']:.2f}",
-         f"{low['p3'] / 1e6:.2f} MHz, {low['p3_fu']:.2f}", "mirror pole"],
-        ["A1, A2 at VDS 0.5 V", f"{fast['a1_05']:.1f}, {fast['a2_05']:.1f}",
-         f"{low['a1_05']:.1f}, {low['a2_05']:.1f}", "gm / (gds + gds), every VDS 0.5 V"],
-        ["DC gain at VDS 0.5 V", f"{fast['a_db_05']:.1f} dB", f"{low['a_db_05']:.1f} dB", ""],
+         f"{low['p3'] / 1e6:.2f} MHz, {low['p3_fu']:.2f}", "", "mirror pole"],
         [f"A1, A2 at {VIN_MID} V", f"{fast['a1']:.1f}, {fast['a2']:.1f}",
-         f"{low['a1']:.1f}, {low['a2']:.1f}",
-         "VSD pair {pair:.2f}, VDS mirror {mirror:.2f}, driver {driver:.2f}, "
-         "load {load:.2f} V (fast)".format(**fast["vds"])],
+         f"{low['a1']:.1f}, {low['a2']:.1f}", "", "gm / (gds + gds) at the follower's VDS"],
         [f"DC gain at {VIN_MID} V", f"{fast['a_db']:.1f} dB", f"{low['a_db']:.1f} dB",
-         "A1 A2; budget 75 dB, spec 66 dB"],
-        ["A2 at 0.1 V out", f"{fast['a2_low_out']:.1f}", f"{low['a2_low_out']:.1f}",
+         both(sch["gain_db"], "dB"), "A1 A2; spec 66 dB"],
+        ["A2 at 0.1 V out", f"{fast['a2_low_out']:.1f}", f"{low['a2_low_out']:.1f}", "",
          "driver VDS 0.1 V; review R4 wants 10 or more"],
         ["VGS6 - VGS3", f"{(fast['vgs6'] - fast['vgs3']) * 1e3:.0f} mV",
-         f"{(low['vgs6'] - low['vgs3']) * 1e3:.0f} mV", "driver vs mirror gate level"],
+         f"{(low['vgs6'] - low['vgs3']) * 1e3:.0f} mV", "", "M4 runs at a larger VDS than M3"],
         ["systematic offset", f"{fast['sys_off'] * 1e3:.2f} mV", f"{low['sys_off'] * 1e3:.2f} mV",
-         "(VGS6 - VGS3) / A1"],
+         "", "(VGS6 - VGS3) / A1"],
         ["supply current", f"{fast['i_dd'] * 1e6:.1f} uA", f"{low['i_dd'] * 1e6:.2f} uA",
-         "tail + second stage + 1 uA reference"],
+         both(sch["idd_ua"], "uA"), "tail + second stage + 1 uA reference"],
     ]
-    L.append(table(["figure", "fast", "low", "note"], rows))
-    L.append(f"\nC1 check: driver Cgg {d.driver.op['cgg'] * 1e15:.0f} fF; with the pair and "
-             f"mirror drains (intrinsic + junction) the devices give C1 about "
-             f"{est_c1 * 1e15:.0f} fF against the 0.55 pF budget (wiring, Rz and Cc's bottom "
-             f"plate not included). With that C1, p2/fu would be {fast_est['p2_fu']:.2f}.\n")
+    L.append(table(["figure", "fast", "low", "schematic, tt", "note"], rows))
+    L.append(f"\nRz as built: XRF (w {RZ_FAST[0]:g}, l {RZ_FAST[1]:g}) {rz['rf'] / 1e3:.2f} kohm "
+             f"and XRL (w {RZ_LOW[0]:g}, l {RZ_LOW[1]:g}) {rz['rl'] / 1e3:.2f} kohm from the kit's "
+             f"res_high_po model at 27 C: head {HIGH_PO_HEAD:.1f} ohm um / (weff + 0.1558) plus "
+             f"{HIGH_PO_SHEET:g} ohm/sq over (l + 0.247) / weff. XNR, {RZ_SWITCH / 1e3:.2f} kohm, "
+             "shorts XRL in fast mode. XRF sits above the formula's Rz to lift the ff_hot "
+             "margin, which brings the zero below 3 fu.\n")
+    L.append("C1 and C3 leave out wiring and the Rz parasitics, and take the drain junctions "
+             "at one finger's geometry, which overstates them for shared drains.\n")
+
     L.append("## Offset (sigma, referred to the input)\n")
     L.append(table(["part", "sigma mV", "from"], [
         ["pair", f"{s_pair * 1e3:.2f}",
-         f"sqrt(2) {AVT[PAIR] * 1e3:g} mV um / sqrt({d.pair.area:.1f} um2)"],
+         f"sqrt(2) {AVT[PAIR.device] * 1e3:g} mV um / sqrt({dv['pair'].area:g} um2)"],
         ["mirror", f"{s_mir * 1e3:.2f}",
-         f"sqrt(2) {AVT[MIRROR] * 1e3:g} mV um / sqrt({d.mirror.area:.1f} um2) x gm3/gm1 "
-         f"{fast['gm3'] / fast['gm1']:.2f}"],
-        ["total", f"{rss(s_pair, s_mir) * 1e3:.2f}", "rss; budget 2.0 mV, spec 3 mV"],
+         f"sqrt(2) {AVT[MIRROR.device] * 1e3:g} mV um / sqrt({dv['mirror'].area:g} um2) "
+         f"x gm3/gm1 {fast['gm3'] / fast['gm1']:.2f}"],
+        ["total", f"{rss(s_pair, s_mir) * 1e3:.2f}", "rss; spec 3 mV"],
+        ["schematic, tt", f"{SCHEMATIC_TT_OFFSET_SIGMA * 1e3:.2f}",
+         "signoff tt run, 30 mismatch samples"],
     ]))
+
+    L.append(f"\n## Driver type ({p.i_2 * 1e6:.0f} uA, W {DRIVER.w:g}, L {DRIVER.l:g}, tt)\n")
+    L.append(table(["type", "gm/ID", "VGS V", "Cgg fF", "gm/gds at 0.5 V", "gm/gds at 0.1 V",
+                    "VGS6 - VGS3 mV", ""], driver_rows(d)))
+
     L.append("\n## Headroom (fast-mode currents, VSB of the pair from its well on VDD)\n")
     hr = {c: headroom(d, c) for c in ("tt", "ss_cold", "ff_hot")}
     rows = [
@@ -547,19 +585,6 @@ def report(d: Design) -> str:
          *(f"{hr[c]['a2_low_out']:.1f} ({hr[c]['vdsat6']:.3f})" for c in hr)],
     ]
     L.append(table(["figure (V)", "tt 27 C", "ss_cold -40 C", "ff_hot 85 C"], rows))
-    L.append(f"\n## Driver length options ({d.i_2 * 1e6:.0f} uA, gm/ID "
-             f"{d.gm6_target / d.i_2:.1f}, tt; VGS3 {d.mirror.op['vgs']:.3f} V)\n")
-    rows = []
-    for l in DRIVER_LENGTHS_SHOWN:
-        m = driver_candidate(l, d.i_2, d.gm6_target / d.i_2)
-        o = m.op
-        o01 = operating_point(m.device, m.w, m.l, m.i_d, vds=0.1)
-        rows.append([_f(l), _f(m.w), str(m.nf), _f(o["cgg"] * 1e15, 0), _f(o["vgs"], 3),
-                     _f((o["vgs"] - d.mirror.op["vgs"]) * 1e3, 0),
-                     _f(o["gm"] / o["gds"], 1), _f(o01["gm"] / o01["gds"], 1),
-                     "chosen" if math.isclose(l, d.driver.l) else ""])
-    L.append(table(["L", "W", "nf", "Cgg fF", "VGS", "VGS6-VGS3 mV", "gm/gds at 0.5 V",
-                    "gm/gds at 0.1 V", ""], rows))
     return "\n".join(L)
 
 
