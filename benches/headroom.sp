@@ -12,6 +12,7 @@ Xdut vdd 0 inp out out iref en fast thabu
 
 .control
 let least = 1
+let least_pair = 1
 foreach level 0.1 0.35 0.6
   alter Vdrive dc=$level
   set tag = at350
@@ -25,9 +26,12 @@ foreach level 0.1 0.35 0.6
   let pair = abs(@m.xdut.xinput.xm2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xinput.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let tail = abs(@m.xdut.xinput.xmt.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xinput.xmt.msky130_fd_pr__pfet_01v8[vdsat])
   let mirror = @m.xdut.xinput.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xinput.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  let driver = @m.xdut.xoutput.xm6.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xoutput.xm6.msky130_fd_pr__nfet_01v8[vdsat]
+  let driver = @m.xdut.xoutput.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xoutput.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   if pair < least
     let least = pair
+  end
+  if pair < least_pair
+    let least_pair = pair
   end
   if tail < least
     let least = tail
@@ -48,6 +52,8 @@ foreach level 0.1 0.35 0.6
   echo "driver_{$tag}_mv = $&driver_mv"
 end
 let least_mv = 1000*least
+let least_pair_mv = 1000*least_pair
 echo "margin_mv = $&least_mv"
+echo "pair_margin_mv = $&least_pair_mv"
 .endc
 .end

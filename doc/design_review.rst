@@ -76,7 +76,8 @@ now covers it. No requirement was eased.
        the load on, so the held output rises by about 0.1 V.
      - medium
      - Clamp timing alone could not hold the output (see the notes), so an
-       output switch opens on en itself before the stage dies.
+       output switch opens before the stage dies. This changed the
+       architecture and was reviewed again (C2 to C4 below).
      - The function bench's ``pd_jump_mv``.
    * - R8
      - The noise budget of 20 nV/rtHz was below the thermal floor of about
@@ -107,3 +108,65 @@ settled in tens of microseconds while every row passed.
      - Rows ``function_low_settle`` (at most 2.5 us, ten times the fast-mode
        limit since every current scales by ten) and ``function_low_track``
        (at most 5 mV) at every corner.
+
+Review of the changes made while building
+-----------------------------------------
+
+Three changes to the reviewed plan were read again by a reviewer who had no part
+in them: the output switch between the stage and out, a regular-VT driver in
+place of the lvt one, and the block ports as built. The reviewer ran short
+simulations of the schematic to confirm each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The regular-VT driver held first 80 mV above the mirror. At ff, 1.62 V
+       and 85 C with 0.1 V in, M2 had 21 mV past VDsat and the fast-mode
+       tracking error was 6.2 mV against the 5 mV row. The ff_hot corner at
+       1.98 V did not show it, and a headroom floor of 0 mV could not.
+     - high
+     - The driver is an nfet_01v8_lvt of L = 1.25 um, which holds first near
+       the mirror's VGS and keeps the gain. The pair has 88 mV there.
+     - Corner ``ff_hot_1v62`` for every row, row ``headroom_pair`` (at least
+       50 mV) and row ``function_track``.
+   * - C2
+     - The output switch does not hold the sample exactly. At power-down out
+       moves by 7 to 17 mV, half from the switch's charge and half from the
+       pair's gate charge through inn, which no switch on the output side can
+       block.
+     - medium
+     - No circuit fix. The ADC's sampling switch must open before en falls,
+       which the datasheet will state.
+     - The function bench's ``pd_jump_mv`` at every corner, at 0.1 V only.
+       A power-down from 0.6 V is not in the bench yet.
+   * - C3
+     - With the switch gate on en itself, a slow en edge let the clamp
+       inverter trip first. With a 20 ns fall at 0.1 V out, out moved by
+       63 mV.
+     - medium
+     - en runs through four inverters: the output switch opens on the second,
+       first and mirror are clamped on the third and vbp on the fourth.
+     - The function bench's ``pd_jump_mv``, whose en falls over 20 ns, at
+       every corner.
+   * - C4
+     - At wake-up the switch closes before the stage is biased. After a hold at
+       0.6 V out drops by about 0.1 V, then overshoots to 0.82 V at ss_cold
+       before it settles in 1.1 to 1.4 us.
+     - low
+     - No circuit fix. Out is valid only ``wake_ns`` after en rises, which the
+       datasheet will state.
+     - The function bench's ``wake_ns``. The peak excursion is not a figure
+       yet.
+
+Checked and found sound in that review: the switch's on-resistance (68 ohm to
+0.33 kohm, a pole above 13 times the unity-gain frequency), stability at the
+three corners and six crossings (worst 68 degrees with the regular-VT driver),
+the held output's leakage (under 0.4 mV in 20 us), the power-down clamps
+themselves, and the port order of every instance.

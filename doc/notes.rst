@@ -22,13 +22,32 @@ With a pfet_01v8_lvt pair of L = 1 um and an nfet_01v8_lvt driver of L =
 0.25 um the gain was 60 dB at tt. The driver's output conductance (37 uS at
 60 uA) held the second stage to 31 dB. At equal gate capacitance an nfet_01v8 of
 L = 0.5 um has an intrinsic gain of about 80, against about 50 for the lvt
-device, so the driver is now nfet_01v8 (W = 400 um, L = 0.5 um, gm/ID near 21)
-and the pair went to L = 2 um (W = 90 um, 180 um2, gm/ID near 17). The gain is 71.5 dB in fast mode and 69.5 dB in
-low mode at tt, and 70.4 and 69.0 dB at ff_hot.
+device, so the driver became an nfet_01v8 (W = 400 um, L = 0.5 um) and the pair
+went to L = 2 um (W = 90 um, 180 um2, gm/ID near 17). The gain rose to 71.5 dB
+in fast mode and 69.5 dB in low mode at tt.
 
-The driver's VGS (about 0.56 V) now sits above the mirror's (about 0.46 V), so
-M4 runs at a larger VDS than M3. This leaves a systematic offset of about
-1.5 mV, which shows in ``track_mv``.
+The driver's VGS (about 0.56 V) then sat above the mirror's (about 0.46 V), so
+M4 ran at a larger VDS than M3, with a systematic offset of about 1.5 mV. The
+next section shows what that cost.
+
+Pair in triode at ff, 1.62 V and 85 C
+-------------------------------------
+
+The regular-VT driver holds first at its own VGS, and M2's drain headroom at
+0.1 V in is the pair's VSG less that voltage. At ff, 1.62 V and 85 C (a crossing
+of the specification's ranges, simulated with the ff_hot passives) M2 had 21 mV
+past VDsat, gds/gm was 0.14, and the function bench gave a fast-mode tracking
+error of 6.2 mV against the 5 mV row. The ff_hot corner (1.98 V) hid it with
+72 mV. The headroom row's floor of 0 mV could not see a weak-inversion device
+that is formally saturated.
+
+The driver is now an nfet_01v8_lvt of W = 200 um and L = 1.25 um, which puts
+first within about 10 mV of the mirror and keeps the gain with its longer L.
+At the same crossing the pair has 88 mV and the tracking error is 0.39 mV. The
+crossing is now a corner of the configuration (ff_hot_1v62), and row
+``headroom_pair`` holds the pair to 50 mV past VDsat at every corner. The
+driver's larger gate (about 1.3 pF) lowers the worst fast-mode phase margin to
+64 degrees at that corner, and the systematic offset is now under 0.2 mV.
 
 Phase margin of 57 degrees at ff_hot
 ------------------------------------
@@ -36,7 +55,7 @@ Phase margin of 57 degrees at ff_hot
 With 90 um2 mirror devices the mirror pole sat near 1.5 times the unity-gain
 frequency and the fast-mode margin was 57 degrees at ff_hot. The mirror went
 back to the budgeted 44 um2 (W = 22 um, L = 2 um) and the fast Rz segment from
-12 to 20 um of body, which lowers the zero. The margin is now 68 degrees at
+12 to 20 um of body, which lowers the zero. The margin rose to 68 degrees at
 ff_hot and 77 degrees at tt.
 
 Held output kicked at power-down
@@ -46,9 +65,16 @@ Clamping first to VSS at power-down dragged out through Cc by about
 Cc/(Cc + CL) of the 0.55 V drop. The held output fell by 164 mV and ended below
 ground. Ordering the clamps cannot cure this, since whichever of driver and load
 dies last moves out at 30 mV/ns. An NMOS output switch now sits between the
-stage and the pin, with its gate on en itself, so it opens ahead of every clamp.
-Cc stays on the stage side. The jump is now 13 mV at tt, mostly the switch's
-own charge, and its on-resistance (about 0.2 kohm) is inside the loop.
+stage and the pin, and Cc stays on the stage side.
+
+Its gate first hung on en itself. With a 20 ns fall of en the inverter that
+drives the clamps tripped before the switch opened at 0.1 V out, and out moved
+by 59 mV. en now runs through a chain of four inverters: the second opens the
+output switch, the third clamps first and mirror, the fourth clamps vbp. The
+jump is 11 mV at tt with either a 1 ns or a 20 ns edge. About half of it is the
+switch's own charge and half the pair's gate charge through inn as the tail
+dies, which no switch on the output side can block. The sampling switch of the
+ADC must therefore open before en falls.
 
 Mode pins must reach the rail
 -----------------------------
@@ -62,11 +88,11 @@ Mode-change glitch
 ------------------
 
 At each change of mode the bias line moves by about n UT ln 10 and the output
-moves by up to 46 mV before the loop restores it (about 1 us). The bank joins
+moves by about 50 mV before the loop restores it (about 1 us). The bank joins
 vbp abruptly and its drain node, held at VDD in fast mode, shares its charge
-with vbp. The figure is recorded by the function bench as ``glitch_mv`` and is
-not a row. A softer bank switch would slow the change and is left for a later
-revision.
+with vbp. The figure (52 mV at tt) is recorded by the function bench as
+``glitch_mv`` and is not a row. A softer bank switch would slow the change and
+is left for a later revision.
 
 Wake-up excursion
 -----------------
@@ -74,6 +100,8 @@ Wake-up excursion
 At wake-up the bias line falls from VDD through the unit diode, so the tail and
 the load come up together while first is still low from its clamp. The load then
 pulls the stage up before the first stage can turn the driver on, and out rises
-to about 1.1 V at tt before it settles to the input (1.2 us from en). The
-excursion stays inside the rail and the sample is not taken during wake-up. It
-is recorded as ``wake_ns`` and shows in ``doc/function_tt.png``.
+to about 1.1 V at tt before it settles to the input (1.2 us from en). After a
+long hold at 0.6 V, out first shares its charge with the stage and drops by
+about 0.1 V before the overshoot. The excursion stays inside the rail, and out
+is not valid for a sample until ``wake_ns`` after en rises. It is recorded as
+``wake_ns`` and shows in ``doc/function_tt.png``.

@@ -110,8 +110,8 @@ def test_res_high_po_by_hand():
 
 def test_built_rz_and_cc():
     rz = size.built_rz()
-    # fast: XRF + (0.36 kohm // XRL) = 6876.25 + 356.51; low: XRF + XRL
-    assert rz["fast"] == pytest.approx(7232.76, abs=0.05)
+    # fast: XRF + (0.293 kohm // XRL) = 6876.25 + 290.69; low: XRF + XRL
+    assert rz["fast"] == pytest.approx(7166.94, abs=0.05)
     assert rz["low"] == pytest.approx(43657.49, abs=0.05)
     # cap_mim_m3_1 22.4 x 22.4 um: 2 fF/um2 x 22.55 x 22.55 um
     assert size.mim_cap(22.4, 22.4) == pytest.approx(1.017005e-12, rel=1e-6)

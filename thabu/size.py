@@ -45,9 +45,9 @@ PAIR = Choice("pfet_01v8_lvt", 90.0, 2.0, 6,
               "L 2 for the first stage's output resistance, 180 um2 for offset")
 MIRROR = Choice("nfet_01v8_lvt", 22.0, 2.0, 4,
                 "44 um2 for offset; larger puts the mirror pole too low for the ff_hot margin")
-DRIVER = Choice("nfet_01v8", 400.0, 0.5, 20,
-                "regular VT: higher gm/gds than lvt at equal Cgg, for the 66 dB row")
-DRIVER_ALTERNATIVE = "nfet_01v8_lvt"
+DRIVER = Choice("nfet_01v8_lvt", 200.0, 1.25, 10,
+                "low VT holds first near the mirror's VGS for the pair's headroom, L 1.25 for the 66 dB row")
+DRIVER_ALTERNATIVE = "nfet_01v8"
 
 # Every source repeats the unit with m.  The kit's width-dependent threshold
 # terms make a ten-finger device carry 8.9 uA where ten units carry 10.0.
@@ -56,7 +56,7 @@ DRIVER_ALTERNATIVE = "nfet_01v8_lvt"
 CC_MIM = (22.4, 22.4)  # cap_mim_m3_1 w, l
 RZ_FAST = (1.0, 20.0)  # res_high_po w, l: above the formula's Rz, for the ff_hot margin
 RZ_LOW = (0.35, 36.0)  # res_high_po w, l: shorted by XNR in fast mode
-RZ_SWITCH = 360.0  # XNR on-resistance at tt, first near 0.56 V
+RZ_SWITCH = 293.0  # XNR on-resistance at tt, first near 0.48 V
 
 # KIT PASSIVES
 HIGH_PO_SHEET = 325.0  # ohm/sq, nominal body at its tnom
@@ -68,8 +68,8 @@ MIM_GROW = 0.15  # um added to both w and l
 # SCHEMATIC, TT
 # Typed in from the signoff tt run of the schematic netlists, as (fast, low).
 SCHEMATIC_TT = {
-    "gain_db": (71.5, 69.5),
-    "fu_mhz": (12.7, 1.46),
+    "gain_db": (72.2, 69.0),
+    "fu_mhz": (13.0, 1.51),
     "idd_ua": (71.5, 8.1),
 }
 SCHEMATIC_TT_OFFSET_SIGMA = 1.77e-3  # 30 mismatch samples

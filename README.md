@@ -17,7 +17,7 @@ pole ratios of both modes alike.
             iref (1 uA)            en, fast
                 |                     |
           +-----v------+       +------v-------+
-          | thabu_bias |<----->| thabu_switch |  inverters, bank and Rz switches,
+          | thabu_bias |<----->| thabu_switch |  enable chain, bank and Rz switches,
           | PMOS bank  |  vbp  |              |  clamps, output switch
           +-----+------+       +--+--------+--+
                 | vbp             |        |
@@ -25,7 +25,7 @@ pole ratios of both modes alike.
          | thabu_input |-------->| thabu_miller|<------| thabu_output |--------->| output |--+-- out
    inn --+ pfet_lvt pair|        | MIM Cc, Rz  |       | NMOS CS,     |          | switch |  |
          | NMOS mirror |         +-------------+       | PMOS load    |          +--------+  |
-         +-------------+                               +--------------+                    2 pF
+         +-------------+                               +--------------+  (in thabu_switch)  2 pF
 ```
 
 ## Pins
@@ -61,34 +61,43 @@ kit.
 
 All figures below come from `signoff run signoff/thabu.toml` on the schematic
 netlists (estimated wire loads, no layout yet), at tt (1.8 V, 27 C). The same run
-checks ss_cold and ff_hot, and every row below is met at all three corners.
+checks ss_cold, ff_hot and ff_hot_1v62 (ff, 1.62 V, 85 C, where the pair has the
+least headroom), and every row below is met at all four corners.
 
 | row | limit | tt | source |
 |---|---|---|---|
-| function_tt, function (settle_ns) | at most 250 ns | 110.0 ns | schematic |
-| settle_rise | at most 250 ns | 110.0 ns | schematic |
-| settle_fall | at most 250 ns | 99.3 ns | schematic |
-| gain_fast | at least 66 dB | 71.5 dB | schematic |
-| gain_low | at least 66 dB | 69.5 dB | schematic |
-| ugb_fast | at least 8 MHz | 12.7 MHz | schematic |
-| ugb_low | at least 0.5 MHz | 1.46 MHz | schematic |
-| pm_fast | at least 55 deg | 76.8 deg | schematic |
-| pm_low | at least 55 deg | 78.5 deg | schematic |
-| psrr_10k | at least 55 dB | 75.3 dB | schematic |
-| psrr_1m | at least 15 dB | 36.4 dB | schematic |
+| function_tt, function (settle_ns) | at most 250 ns | 105.7 ns | schematic |
+| settle_rise | at most 250 ns | 105.7 ns | schematic |
+| settle_fall | at most 250 ns | 98.9 ns | schematic |
+| gain_fast | at least 66 dB | 72.2 dB | schematic |
+| gain_low | at least 66 dB | 69.0 dB | schematic |
+| ugb_fast | at least 8 MHz | 13.0 MHz | schematic |
+| ugb_low | at least 0.5 MHz | 1.51 MHz | schematic |
+| pm_fast | at least 55 deg | 72.0 deg | schematic |
+| pm_low | at least 55 deg | 76.9 deg | schematic |
+| psrr_10k | at least 55 dB | 76.5 dB | schematic |
+| psrr_1m | at least 15 dB | 36.3 dB | schematic |
 | offset_sigma | at most 3 mV | 1.77 mV (30 samples) | schematic |
 | idd_fast | at most 140 uA | 71.5 uA | schematic |
 | idd_low | at most 14 uA | 8.1 uA | schematic |
 | model_settle | at most 15 % | not built | |
 | noise (stretch) | at most 40 nV/rtHz | 31.3 nV/rtHz | schematic, from .noise |
-| thd (stretch) | at most -60 dBc | -72.1 dBc | schematic |
-| function_low_settle (project) | at most 2500 ns | 957 ns | schematic |
-| function_track (project) | at most 5 mV | 2.06 mV | schematic |
-| function_low_track (project) | at most 5 mV | 2.42 mV | schematic |
-| headroom (project) | at least 0 mV | 53.5 mV | schematic |
+| thd (stretch) | at most -60 dBc | -89.2 dBc | schematic |
+| function_low_settle (project) | at most 2500 ns | 935 ns | schematic |
+| function_track (project) | at most 5 mV | 0.20 mV | schematic |
+| function_low_track (project) | at most 5 mV | 0.23 mV | schematic |
+| headroom_pair (project) | at least 50 mV | 232 mV | schematic |
+| headroom (project) | at least 0 mV | 34 mV | schematic |
 
-The layout, the model and its row, the sweeps and the crossings are not built
-yet. They are listed in `signoff/pending`, which `make test` prints.
+The worst corner figures of that run are 123.8 ns settling (ss_cold), 67.9 dB
+low-mode gain (ss_cold), 63.9 degrees fast-mode margin and 88 mV of pair
+headroom (both ff_hot_1v62). The layout, the model and its row, the sweeps and
+the remaining crossings are not built yet. They are listed in `signoff/pending`,
+which `make test` prints.
+
+![Function bench at tt](doc/function_tt.png)
+
+The plot comes from `make plots` (the function bench at tt, schematic).
 
 ## Sign-off
 
