@@ -100,7 +100,7 @@ Wake-up excursion
 At wake-up the bias line falls from VDD through the unit diode, so the tail and
 the load come up together while first is still low from its clamp. The load then
 pulls the stage up before the first stage can turn the driver on, and out rises
-to about 1.1 V at tt before it settles to the input (1.2 us from en). After a
+to about 1.0 V at tt before it settles to the input (1.2 us from en). After a
 long hold at 0.6 V, out first shares its charge with the stage and drops by
 about 0.1 V before the overshoot. The excursion stays inside the rail, and out
 is not valid for a sample until ``wake_ns`` after en rises. It is recorded as
