@@ -52,7 +52,10 @@ now covers it. No requirement was eased.
        fed the loop at 0.35 V misses by about 40 percent.
      - high
      - The driver runs at gm/ID near 20 with a saturation voltage near 4 UT.
-       The model takes the loop at each edge's final value.
+       The model takes the loop at each edge's final value. The built driver's
+       second-stage gain at 0.1 V out is 14 at tt and 9.7 at ff_hot by the
+       gm/ID tables (``python -m thabu.size``), just under the plan's 10 there,
+       and the fall still settles in 97 ns at ff_hot.
      - Row ``settle_fall`` at every corner, the loop bench's figures at 0.1
        and 0.6 V out, row ``model_settle`` once the model exists.
    * - R5
