@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid size sim plots test pytest signoff pending clean
+.PHONY: setup gmid size sim plots crossings test pytest signoff pending clean
 
 setup: $(VENV)/.ready
 
@@ -27,6 +27,10 @@ sim: setup
 # doc/function_tt.png from the function bench at tt
 plots: sim
 	$(PYTHON) -m thabu.plot doc/function_tt.png
+
+# the short benches at the crossings of the ranges, recorded in doc/crossings.txt
+crossings: setup
+	$(PYTHON) -m thabu.crossings doc/crossings.txt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

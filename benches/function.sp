@@ -3,11 +3,11 @@
 
 * TIMELINE
 * en rises at 1 us, fast steps at 3 and 4 us, low mode from 5 us with steps at 7, 11
-* and 15 us, fast again from 19 us with steps at 21, 22 and 23 us, power-down at 24 us
-* en falls over 20 ns, so that the power-down order holds for a slow edge too
+* and 15 us, fast again from 19 us with steps at 21, 22 and 23 us, power-down from 24 us
+* en falls over 2 us, so that the power-down order is shown for a slow edge
 .param edge=1n
 Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 1u 0 {1u+edge} {vdd} 24u {vdd} {24u+20n} 0)
+Ven en 0 pwl(0 0 1u 0 {1u+edge} {vdd} 24u {vdd} 26u 0)
 Vfast fast 0 pwl(0 {vdd} 5u {vdd} {5u+edge} 0 19u 0 {19u+edge} {vdd})
 Iref iref 0 1u
 Vdrive drive 0 pwl(0 0.1 3u 0.1 {3u+edge} 0.6 4u 0.6 {4u+edge} 0.1
@@ -19,7 +19,7 @@ Xdut vdd 0 inp out out iref en fast thabu
 
 .control
 save v(drive) v(out) v(fast) v(en) v(iref) i(vdd)
-tran 0.2n 26u 0 1n
+tran 0.2n 29u 0 1n
 let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames

@@ -2,10 +2,15 @@
 .subckt thabu_switch vdd vss en fast vbp bank first mirror rmid stage out
 
 * ENABLE CHAIN
-* A slow en edge is squared up before it reaches any switch, and each stage acts one inverter
-* after the last: the output switch opens first, then first and mirror are clamped, then vbp.
-XNE1 enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPE1 enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A Schmitt trigger squares up a slow en edge, so that each later stage acts one inverter after
+* the last: the output switch opens first, then first and mirror are clamped, then vbp. A plain
+* inverter in its place let the clamps overtake the switch for en edges of a microsecond or more.
+XNE1A lower en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNE1B enb en lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNE1F vdd enb lower vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hysteresis
+XPE1A upper en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPE1B enb en upper vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPE1F vss enb upper vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ hysteresis
 XNE2 en_out enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPE2 en_out enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNE3 clamp en_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -53,9 +53,9 @@ now covers it. No requirement was eased.
      - high
      - The driver runs at gm/ID near 20 with a saturation voltage near 4 UT.
        The model takes the loop at each edge's final value. The built driver's
-       second-stage gain at 0.1 V out is 14 at tt and 9.7 at ff_hot by the
+       second-stage gain at 0.1 V out is 13.5 at tt and 9.3 at ff_hot by the
        gm/ID tables (``python -m thabu.size``), just under the plan's 10 there,
-       and the fall still settles in 97 ns at ff_hot.
+       and the fall still settles in 90 ns at ff_hot.
      - Row ``settle_fall`` at every corner, the loop bench's figures at 0.1
        and 0.6 V out, row ``model_settle`` once the model exists.
    * - R5
@@ -135,8 +135,8 @@ simulations of the schematic to confirm each case.
        tracking error was 6.2 mV against the 5 mV row. The ff_hot corner at
        1.98 V did not show it, and a headroom floor of 0 mV could not.
      - high
-     - The driver is an nfet_01v8_lvt of L = 1.25 um, which holds first near
-       the mirror's VGS and keeps the gain. The pair has 88 mV there.
+     - The driver is an nfet_01v8_lvt (L = 1.25 um, later 1 um, see D2),
+       which holds first near the mirror's VGS. The pair has 71 mV there.
      - Corner ``ff_hot_1v62`` for every row, row ``headroom_pair`` (at least
        50 mV) and row ``function_track``.
    * - C2
@@ -154,10 +154,10 @@ simulations of the schematic to confirm each case.
        inverter trip first. With a 20 ns fall at 0.1 V out, out moved by
        63 mV.
      - medium
-     - en runs through four inverters: the output switch opens on the second,
-       first and mirror are clamped on the third and vbp on the fourth.
-     - The function bench's ``pd_jump_mv``, whose en falls over 20 ns, at
-       every corner.
+     - en runs through four stages: the output switch opens on the second,
+       first and mirror are clamped on the third and vbp on the fourth. The
+       first became a Schmitt trigger (see D1).
+     - Row ``pd_jump`` (en falling over 2 us) at every corner.
    * - C4
      - At wake-up the switch closes before the stage is biased. After a hold at
        0.6 V out drops by about 0.1 V, then overshoots to 0.82 V at ss_cold
@@ -173,3 +173,53 @@ Checked and found sound in that review: the switch's on-resistance (68 ohm to
 three corners and six crossings (worst 68 degrees with the regular-VT driver),
 the held output's leakage (under 0.4 mV in 20 us), the power-down clamps
 themselves, and the port order of every instance.
+
+Review of the fixes
+-------------------
+
+The long lvt driver and the enable chain were read again by another reviewer
+with no part in them, who confirmed each case by simulation of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A slow fall of en reversed the power-down order of the inverter chain.
+       At ff_hot_1v62 and 0.1 V out, out moved by 54 mV with a 2 us fall and by
+       148 mV with 10 us, ending below ground.
+     - medium
+     - The first stage of the chain is a Schmitt trigger. A 10 us fall then
+       moves out by 12 to 18 mV at tt, ff_hot and ff_hot_1v62, as a 2 us fall
+       does (function bench run once with the longer edge).
+     - Row ``pd_jump`` (at most 30 mV with en falling over 2 us) at every
+       corner, and the planted fault ``plain_enable_inverter``.
+   * - D2
+     - With the lvt driver of L = 1.25 um the loop at 0.1 V out crossed at
+       7.6 MHz at ff_hot_1v62 and 7.0 MHz at a crossing, under the 8 MHz of
+       the specification, which the rows at 0.35 V did not see.
+     - medium
+     - Driver W = 160 um and L = 1 um, pair W = 120 um. The loop at 0.1 V
+       crosses at 8.8 MHz at ff_hot_1v62 and 8.0 MHz at the worst crossing.
+     - Rows ``ugb_fast_0v1``, ``ugb_low_0v1``, ``pm_fast_0v6`` and
+       ``pm_low_0v6`` at every corner, and ``make crossings``.
+   * - D3
+     - Any low pulse on en, even 0.2 ns at full swing, passes the chain. At
+       ff_hot_1v62 out then dips by 225 mV and takes 0.63 us to return, and a
+       pulse of 3 ns or more is a whole power cycle.
+     - low
+     - No circuit fix. en must be free of glitches, which the datasheet will
+       state.
+     - None yet.
+
+Checked and found sound in that review: the phase margin in both modes at the
+four corners and at 0.1, 0.35 and 0.6 V, the gain over eight further crossings,
+the clamp of first against the larger gate, the power-down current with the lvt
+driver (1.19 uA at ff_hot_1v62), the order of the chain on fast edges and on
+rising edges of any speed, and the supply current with en held at mid-rail
+(178 uA peak at tt over about 5 mV of en).

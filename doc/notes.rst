@@ -41,13 +41,26 @@ error of 6.2 mV against the 5 mV row. The ff_hot corner (1.98 V) hid it with
 72 mV. The headroom row's floor of 0 mV could not see a weak-inversion device
 that is formally saturated.
 
-The driver is now an nfet_01v8_lvt of W = 200 um and L = 1.25 um, which puts
-first within about 10 mV of the mirror and keeps the gain with its longer L.
-At the same crossing the pair has 88 mV and the tracking error is 0.39 mV. The
-crossing is now a corner of the configuration (ff_hot_1v62), and row
-``headroom_pair`` holds the pair to 50 mV past VDsat at every corner. The
-driver's larger gate (about 1.3 pF) lowers the worst fast-mode phase margin to
-64 degrees at that corner, and the systematic offset is now under 0.2 mV.
+The driver became an nfet_01v8_lvt of W = 200 um and L = 1.25 um, which put
+first within about 10 mV of the mirror and kept the gain with its longer L.
+At the same crossing the pair then had 88 mV and the tracking error was
+0.39 mV. The crossing is now a corner of the configuration (ff_hot_1v62), and
+row ``headroom_pair`` holds the pair to 50 mV past VDsat at every corner.
+
+Unity-gain frequency under 8 MHz at 0.1 V out
+---------------------------------------------
+
+With the long lvt driver, the loop at 0.1 V out crossed at 7.6 MHz at
+ff_hot_1v62 and 7.0 MHz at ff, 1.98 V and 85 C with high passives. At 0.1 V the
+driver's VDS is small, its gds is eight times the value at 0.35 V and the
+second-stage gain falls to about 10, so the Miller capacitance no longer hides
+its 1.3 pF gate. The rows read only 0.35 V and did not see it. The driver is now
+W = 160 um and L = 1 um (0.8 pF) and the pair W = 120 um (240 um2, gm1 up by
+about 4 percent). The crossing at 0.1 V is now 8.8 MHz at ff_hot_1v62 and
+8.0 MHz at the worst crossing, the low-mode gain 67.4 dB at ss_cold and 67.0 dB
+at ff, 1.62 V and -40 C (``doc/crossings.txt``). Rows ``ugb_fast_0v1``,
+``ugb_low_0v1``, ``pm_fast_0v6`` and ``pm_low_0v6`` now hold the loop at the
+ends of the signal range.
 
 Phase margin of 57 degrees at ff_hot
 ------------------------------------
@@ -69,12 +82,19 @@ stage and the pin, and Cc stays on the stage side.
 
 Its gate first hung on en itself. With a 20 ns fall of en the inverter that
 drives the clamps tripped before the switch opened at 0.1 V out, and out moved
-by 59 mV. en now runs through a chain of four inverters: the second opens the
-output switch, the third clamps first and mirror, the fourth clamps vbp. The
-jump is 11 mV at tt with either a 1 ns or a 20 ns edge. About half of it is the
-switch's own charge and half the pair's gate charge through inn as the tail
-dies, which no switch on the output side can block. The sampling switch of the
-ADC must therefore open before en falls.
+by 59 mV. en then ran through a chain of four inverters: the second opens the
+output switch, the third clamps first and mirror, the fourth clamps vbp. That
+held for edges up to about 1 us, but a 2 us fall let the clamp node cross
+before the switch opened, and a 10 us fall moved out by 148 mV, below ground.
+The first stage of the chain is now a Schmitt trigger, which snaps however
+slowly en moves. The function bench lowers en over 2 us, and row ``pd_jump``
+holds the move to 30 mV (7 to 18 mV over the corners). A planted fault that
+puts the plain inverter back fails that row.
+
+About half of the remaining jump is the switch's own charge and half the
+pair's gate charge through inn as the tail dies, which no switch on the output
+side can block. The sampling switch of the ADC must therefore open before en
+falls.
 
 Mode pins must reach the rail
 -----------------------------

@@ -87,7 +87,7 @@ def test_offset_budget():
     assert m == pytest.approx(1.1726e-3, rel=1e-3)
     assert size.mirror_offset_sigma(5.5e-3, 44, 50e-6, 100e-6) == pytest.approx(m / 2)
     assert size.rss(1.1489e-3, 1.1726e-3) == pytest.approx(1.6417e-3, rel=1e-3)
-    assert size.PAIR.w * size.PAIR.l == pytest.approx(180)
+    assert size.PAIR.w * size.PAIR.l == pytest.approx(240)
     assert size.MIRROR.w * size.MIRROR.l == pytest.approx(44)
 
 

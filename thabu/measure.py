@@ -248,7 +248,7 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
 
     wake_ns: out settles after en rises. recovery_ns: the bias line settles after
     fast rises with en high. glitch_mv: largest move of out after any change of
-    fast with en high. pd_jump_mv: largest move of out after en falls.
+    fast with en high. pd_jump_mv: largest move of out once en starts to fall.
     idd_off_ua: mean supply current over the second half of the power-down
     window that follows en falling.
     """
@@ -271,7 +271,7 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
         return window_end(edge, changes, time[-1])
 
     def jump(edge):
-        return largest_excursion(time, out, edge.time, end(edge), value_at(time, out, edge.start))
+        return largest_excursion(time, out, edge.start, end(edge), value_at(time, out, edge.start))
 
     def idle_current(edge):
         t_end = end(edge)

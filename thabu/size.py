@@ -41,12 +41,12 @@ class Choice:
 # DEVICE CHOICES
 UNIT = Choice("pfet_01v8", 4.0, 1.0, 1,
               "W 4 keeps vbp's capacitance small for wake-up and mode change, vdsat near 0.1 V")
-PAIR = Choice("pfet_01v8_lvt", 90.0, 2.0, 6,
-              "L 2 for the first stage's output resistance, 180 um2 for offset")
+PAIR = Choice("pfet_01v8_lvt", 120.0, 2.0, 8,
+              "L 2 for the first stage's output resistance, W 120 for gm1 at 0.1 V out, 240 um2 for offset")
 MIRROR = Choice("nfet_01v8_lvt", 22.0, 2.0, 4,
                 "44 um2 for offset; larger puts the mirror pole too low for the ff_hot margin")
-DRIVER = Choice("nfet_01v8_lvt", 200.0, 1.25, 10,
-                "low VT holds first near the mirror's VGS for the pair's headroom, L 1.25 for the 66 dB row")
+DRIVER = Choice("nfet_01v8_lvt", 160.0, 1.0, 8,
+                "low VT holds first near the mirror's VGS for the pair's headroom, L 1 balances the 66 dB row against the gate load")
 DRIVER_ALTERNATIVE = "nfet_01v8"
 
 # Every source repeats the unit with m.  The kit's width-dependent threshold
@@ -68,11 +68,11 @@ MIM_GROW = 0.15  # um added to both w and l
 # SCHEMATIC, TT
 # Typed in from the signoff tt run of the schematic netlists, as (fast, low).
 SCHEMATIC_TT = {
-    "gain_db": (72.2, 69.0),
-    "fu_mhz": (13.0, 1.51),
+    "gain_db": (71.4, 68.4),
+    "fu_mhz": (13.7, 1.58),
     "idd_ua": (71.5, 8.1),
 }
-SCHEMATIC_TT_OFFSET_SIGMA = 1.77e-3  # 30 mismatch samples
+SCHEMATIC_TT_OFFSET_SIGMA = 1.64e-3  # 30 mismatch samples
 
 
 # PROCEDURE

@@ -66,34 +66,42 @@ least headroom), and every row below is met at all four corners.
 
 | row | limit | tt | source |
 |---|---|---|---|
-| function_tt, function (settle_ns) | at most 250 ns | 105.7 ns | schematic |
-| settle_rise | at most 250 ns | 105.7 ns | schematic |
-| settle_fall | at most 250 ns | 98.9 ns | schematic |
-| gain_fast | at least 66 dB | 72.2 dB | schematic |
-| gain_low | at least 66 dB | 69.0 dB | schematic |
-| ugb_fast | at least 8 MHz | 13.0 MHz | schematic |
-| ugb_low | at least 0.5 MHz | 1.51 MHz | schematic |
-| pm_fast | at least 55 deg | 72.0 deg | schematic |
-| pm_low | at least 55 deg | 76.9 deg | schematic |
-| psrr_10k | at least 55 dB | 76.5 dB | schematic |
-| psrr_1m | at least 15 dB | 36.3 dB | schematic |
-| offset_sigma | at most 3 mV | 1.77 mV (30 samples) | schematic |
+| function_tt, function (settle_ns) | at most 250 ns | 104.9 ns | schematic |
+| settle_rise | at most 250 ns | 104.9 ns | schematic |
+| settle_fall | at most 250 ns | 95.0 ns | schematic |
+| gain_fast | at least 66 dB | 71.4 dB | schematic |
+| gain_low | at least 66 dB | 68.4 dB | schematic |
+| ugb_fast | at least 8 MHz | 13.7 MHz | schematic |
+| ugb_low | at least 0.5 MHz | 1.58 MHz | schematic |
+| pm_fast | at least 55 deg | 75.8 deg | schematic |
+| pm_low | at least 55 deg | 80.1 deg | schematic |
+| psrr_10k | at least 55 dB | 74.0 dB | schematic |
+| psrr_1m | at least 15 dB | 33.9 dB | schematic |
+| offset_sigma | at most 3 mV | 1.64 mV (30 samples) | schematic |
 | idd_fast | at most 140 uA | 71.5 uA | schematic |
 | idd_low | at most 14 uA | 8.1 uA | schematic |
 | model_settle | at most 15 % | not built | |
-| noise (stretch) | at most 40 nV/rtHz | 31.3 nV/rtHz | schematic, from .noise |
-| thd (stretch) | at most -60 dBc | -89.2 dBc | schematic |
-| function_low_settle (project) | at most 2500 ns | 935 ns | schematic |
-| function_track (project) | at most 5 mV | 0.20 mV | schematic |
-| function_low_track (project) | at most 5 mV | 0.23 mV | schematic |
-| headroom_pair (project) | at least 50 mV | 232 mV | schematic |
-| headroom (project) | at least 0 mV | 34 mV | schematic |
+| noise (stretch) | at most 40 nV/rtHz | 30.2 nV/rtHz | schematic, from .noise |
+| thd (stretch) | at most -60 dBc | -85.0 dBc | schematic |
+| function_low_settle (project) | at most 2500 ns | 942 ns | schematic |
+| function_track (project) | at most 5 mV | 0.45 mV | schematic |
+| function_low_track (project) | at most 5 mV | 0.50 mV | schematic |
+| ugb_fast_0v1 (project) | at least 8 MHz | 10.6 MHz | schematic |
+| ugb_low_0v1 (project) | at least 0.5 MHz | 1.43 MHz | schematic |
+| pm_fast_0v6 (project) | at least 55 deg | 75.1 deg | schematic |
+| pm_low_0v6 (project) | at least 55 deg | 79.8 deg | schematic |
+| pd_jump (project) | at most 30 mV | 12.0 mV | schematic |
+| headroom_pair (project) | at least 50 mV | 214 mV | schematic |
+| headroom (project) | at least 0 mV | 33 mV | schematic |
 
-The worst corner figures of that run are 123.8 ns settling (ss_cold), 67.9 dB
-low-mode gain (ss_cold), 63.9 degrees fast-mode margin and 88 mV of pair
-headroom (both ff_hot_1v62). The layout, the model and its row, the sweeps and
-the remaining crossings are not built yet. They are listed in `signoff/pending`,
-which `make test` prints.
+The worst corner figures of that run are 124.8 ns settling and 67.4 dB low-mode
+gain (ss_cold), 66.5 degrees fast-mode margin, 8.8 MHz at 0.1 V out and 71 mV
+of pair headroom (ff_hot_1v62). `make crossings` runs the short benches at seven
+more crossings of the ranges and records every row in `doc/crossings.txt`, where
+all are met; the least margins there are 8.0 MHz at 0.1 V out (ff, 1.98 V, 85 C,
+high passives) and 67.0 dB of low-mode gain (ff, 1.62 V, -40 C). The layout, the
+model and its row and the sweeps are not built yet. They are listed in
+`signoff/pending`, which `make test` prints.
 
 ![Function bench at tt](doc/function_tt.png)
 
@@ -118,6 +126,7 @@ make sim     # set up, then the function bench at tt
 make test    # set up, gm/ID tables, pytest, signoff run on every configuration, open items
 ```
 
-`make gmid` writes the gm/ID tables into `build/gmid/` and `make size` prints
-the size table. Design failures and their fixes are kept in `doc/notes.rst`, and
+`make gmid` writes the gm/ID tables into `build/gmid/`, `make size` prints
+the size table, `make plots` redraws the plot above and `make crossings` rewrites
+`doc/crossings.txt`. Design failures and their fixes are kept in `doc/notes.rst`, and
 the design review in `doc/design_review.rst`.
