@@ -50,19 +50,14 @@ def test_missing_output_fails(tmp_path):
         gmid.parse_raw(tmp_path / "absent.raw")
 
 
-def test_truncated_output_fails():
-    with pytest.raises(gmid.GmidError, match="truncated or garbled"):
-        gmid.parse_raw(CASES / "gmid_ngspice_truncated.raw")
-
-
-def test_garbled_output_fails():
-    with pytest.raises(gmid.GmidError, match="non-numeric"):
-        gmid.parse_raw(CASES / "gmid_ngspice_garbled.raw")
-
-
-def test_not_a_raw_file_fails():
-    with pytest.raises(gmid.GmidError, match="not an ngspice ASCII raw"):
-        gmid.parse_raw(CASES / "gmid_synthetic.csv")
+@pytest.mark.parametrize("name, message", [
+    ("gmid_ngspice_truncated.raw", "truncated or garbled"),
+    ("gmid_ngspice_garbled.raw", "non-numeric"),
+    ("gmid_synthetic.csv", "not an ngspice ASCII raw"),
+])
+def test_bad_output_fails(name, message):
+    with pytest.raises(gmid.GmidError, match=message):
+        gmid.parse_raw(CASES / name)
 
 
 def test_missing_vector_fails():
