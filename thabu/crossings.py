@@ -8,7 +8,7 @@ CROSSING_CONFIG = Path("build/crossings/crossings.toml")
 BENCHES = ("function", "settle", "gain", "loop", "psrr", "headroom")
 
 # CROSSINGS
-# Each pairs ends of the specification's ranges that no corner of the configuration joins.
+# Ends of the specification's ranges that no corner of the configuration joins
 CROSSINGS = (
     ("ss_hot_1v62", "ss", 1.62, 85, "high"),
     ("ff_cold_1v98", "ff", 1.98, -40, "low"),
