@@ -56,9 +56,9 @@ driver's VDS is small, its gds is eight times the value at 0.35 V and the
 second-stage gain falls to about 10, so the Miller capacitance no longer hides
 its 1.3 pF gate. The rows read only 0.35 V and did not see it. The driver is now
 W = 160 um and L = 1 um (0.8 pF) and the pair W = 120 um (240 um2, gm1 up by
-about 4 percent). The crossing at 0.1 V is now 8.8 MHz at ff_hot_1v62 and
-8.0 MHz at the worst crossing, the low-mode gain 67.4 dB at ss_cold and 67.0 dB
-at ff, 1.62 V and -40 C (``doc/crossings.txt``). Rows ``ugb_fast_0v1``,
+about 4 percent). The loop at 0.1 V now crosses at 8.8 MHz at ff_hot_1v62 and
+at 8.0 MHz at the worst crossing of the ranges. The price is low-mode gain,
+67.4 dB at ss_cold and 67.0 dB at ff, 1.62 V and -40 C (``doc/crossings.txt``). Rows ``ugb_fast_0v1``,
 ``ugb_low_0v1``, ``pm_fast_0v6`` and ``pm_low_0v6`` now hold the loop at the
 ends of the signal range.
 
