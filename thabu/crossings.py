@@ -36,6 +36,7 @@ def write_config():
 
 def run_bench(bench):
     lines = []
+    ok = True
     for name, *_ in CROSSINGS:
         result = subprocess.run(["signoff", "sim", str(CROSSING_CONFIG), bench, "--corner", name],
                                 capture_output=True, text=True)
@@ -44,7 +45,8 @@ def run_bench(bench):
         lines.extend(result.stderr.rstrip().splitlines())
         if result.returncode != 0:
             lines.append(f"crossings: signoff sim failed for {bench} at {name}")
-    return bench, lines, all("(exit 0)" in line for line in lines if line.startswith("$ "))
+            ok = False
+    return lines, ok
 
 
 def main(argv=None):
@@ -56,10 +58,10 @@ def main(argv=None):
 
     header = ["Written by make crossings: signoff sim on the schematic netlists at each crossing,",
               "every row of each bench printed as signoff judged it.", ""]
-    body = [line for _, lines, _ in results for line in lines + [""]]
+    body = [line for lines, _ in results for line in lines + [""]]
     target.write_text("\n".join(header + body))
     print(f"wrote {target}")
-    return 0 if all(ok for *_, ok in results) else 1
+    return 0 if all(ok for _, ok in results) else 1
 
 
 if __name__ == "__main__":

@@ -252,13 +252,15 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
     idd_off_ua: mean supply current over the second half of the power-down
     window that follows en falling.
     """
+    time = np.asarray(time, dtype=float)
     en = np.asarray(en, dtype=float)
     level = float(en.max()) / 2
     if not level > 0:
         raise MeasureError("en is never high")
     en_edges = crossings(time, en, level)
-    fast_edges = [edge for edge in crossings(time, fast, level) if value_at(time, en, edge.time) > level]
-    changes = edges(time, drive) + crossings(time, fast, level) + en_edges
+    all_fast_edges = crossings(time, fast, level)
+    fast_edges = [edge for edge in all_fast_edges if value_at(time, en, edge.time) > level]
+    changes = edges(time, drive) + all_fast_edges + en_edges
     wakes = [edge for edge in en_edges if edge.rising]
     downs = [edge for edge in en_edges if not edge.rising]
     recoveries = [edge for edge in fast_edges if edge.rising]
@@ -276,10 +278,10 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
     def idle_current(edge):
         t_end = end(edge)
         t_from = (edge.time + t_end) / 2
-        inside = (np.asarray(time) >= t_from) & (np.asarray(time) <= t_end)
+        inside = (time >= t_from) & (time <= t_end)
         if np.count_nonzero(inside) < 2:
             raise MeasureError(f"too few samples after en falls at {edge.time * 1e9:.3f} ns")
-        span = np.asarray(time)[inside]
+        span = time[inside]
         return float(np.trapezoid(np.asarray(supply)[inside], span) / (span[-1] - span[0]))
 
     return {
