@@ -1,10 +1,11 @@
 * THABU loop: loop gain of the follower by double injection
 .include cells/thabu.spice
+.param iref=1u
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
-Iref iref 0 1u
+Iref iref 0 {iref}
 Vdrive drive 0 0.35
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
@@ -44,6 +45,9 @@ foreach speed 1 0
     let ugb = crossing/1e6
     let pm = 180 + phase_at
     if $level = 0.35
+      set wr_singlescale
+      set wr_vecnames
+      wrdata loop_{$mode}.dat tmag tphase
       echo "ugb_{$mode}_mhz = $&ugb"
       echo "pm_{$mode}_deg = $&pm"
     end

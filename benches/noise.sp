@@ -13,9 +13,18 @@ Xdut vdd 0 inp out out iref en fast thabu
 
 .control
 option sparse
-noise v(out) Vdrive dec 10 100k 1meg
+noise v(out) Vdrive dec 10 100 10meg
 setplot noise1
-let vn_nv = 1e9*inoise_spectrum[0]
-echo "vn_100k_nv = $&vn_nv"
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
+* ten points a decade from 100 Hz put 100 kHz at index 30
+let f_at = frequency[30]
+if abs(f_at - 100k) < 1
+  let vn_nv = 1e9*inoise_spectrum[30]
+  echo "vn_100k_nv = $&vn_nv"
+else
+  echo "no point at 100 kHz"
+end
 .endc
 .end

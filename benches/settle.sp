@@ -1,10 +1,11 @@
 * THABU settle: fast-mode steps 0.1 to 0.6 V and back
 .include cells/thabu.spice
+.param iref=1u
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
-Iref iref 0 1u
+Iref iref 0 {iref}
 Vdrive drive 0 pwl(0 0.1 500n 0.1 501n 0.6 1500n 0.6 1501n 0.1)
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6

@@ -1,11 +1,12 @@
 * THABU thd: 0.4 Vpp at 10 kHz around 0.35 V, fast mode, unity gain
 .include cells/thabu.spice
+.param amplitude=0.2
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
 Iref iref 0 1u
-Vdrive drive 0 sin(0.35 0.2 10k)
+Vdrive drive 0 sin(0.35 {amplitude} 10k)
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xdut vdd 0 inp out out iref en fast thabu

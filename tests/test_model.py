@@ -1,0 +1,201 @@
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thabu import measure, model
+from thabu.model import Loop, ModelError
+
+CASES = Path(__file__).parent / "cases"
+BAND_STEPS = math.log(0.5 / measure.BAND)       # time constants from 0.5 V to 1 mV
+
+
+# LOOPS WITH KNOWN ANSWERS
+# Tiny node capacitances and a huge driver leave one pole at gm1 / Cc; a large tail
+# keeps the pair linear; Rz = 1/gm6 takes the Miller zero to infinity.
+
+def single_pole(tau=10e-9, cc=1e-12):
+    gm1 = cc / tau
+    return Loop(i_tail=1.0, i_driver=1e-3, gm1=gm1, gm3=gm1, gm4=gm1, g1=1e-12, gm6=1.0, g2=1e-12,
+                gsw=1.0, cin=1e-17, cgs=0.0, cgd=0.0, ctail=1e-17, c3=1e-17, cm=0.0, c1=1e-17, cfs=0.0,
+                c2=1e-17, cso=0.0, co=1e-16, rz=1.0, cc=cc)
+
+
+def two_pole(tau=10e-9, ratio=2.0, load=1e-12):
+    """Unity-gain frequency 1/tau and a second pole ratio times higher, from the load."""
+    loop = single_pole(tau)
+    gm6 = ratio / tau * load
+    return replace(loop, gm6=gm6, rz=1 / gm6, co=load, i_driver=1.0)
+
+
+def second_order_settling(tau, ratio, step=0.5, band=measure.BAND):
+    """Settling of H = wn^2 / (s^2 + 2 zeta wn s + wn^2), straight from its step response."""
+    omega_u, pole = 1 / tau, ratio / tau
+    wn = math.sqrt(omega_u * pole)
+    zeta = pole / (2 * wn)
+    wd = wn * math.sqrt(1 - zeta**2)
+    time = np.linspace(0, 400e-9, 400001)
+    response = 1 - np.exp(-zeta * wn * time) * (np.cos(wd * time) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * time))
+    return measure.settling_time(time, step * response, 0.0, time[-1], band)
+
+
+def test_single_pole_settles_in_ln_500_time_constants():
+    tau = 10e-9
+    assert model.settling_time(single_pole(tau), 0.5) == pytest.approx(tau * BAND_STEPS, rel=0.02)
+
+
+def test_single_pole_falls_as_it_rises():
+    tau = 10e-9
+    assert model.settling_time(single_pole(tau), -0.5) == pytest.approx(tau * BAND_STEPS, rel=0.02)
+
+
+def test_two_pole_loop_matches_its_damping():
+    tau, ratio = 10e-9, 2.0     # zeta = 0.71
+    expected = second_order_settling(tau, ratio)
+    assert model.settling_time(two_pole(tau, ratio), 0.5) == pytest.approx(expected, rel=0.03)
+
+
+def test_two_pole_loop_rings_longer_when_underdamped():
+    tau = 10e-9
+    expected = second_order_settling(tau, 1.0)      # zeta = 0.5
+    assert model.settling_time(two_pole(tau, 1.0), 0.5) == pytest.approx(expected, rel=0.03)
+    assert expected != pytest.approx(second_order_settling(tau, 2.0), rel=0.1)
+
+
+def test_pure_slew_takes_step_over_slew_rate():
+    # 1 uA into 1 pF is 1 V/us; the pair is steered fully within a millivolt
+    loop = replace(single_pole(1e-9), i_tail=1e-6)
+    assert model.settling_time(loop, 0.5) == pytest.approx(0.5 / 1e6, rel=0.02)
+
+
+def test_loop_gain_of_single_pole_crosses_at_gm1_over_cc():
+    ugb, margin = model.unity_gain(single_pole(10e-9))
+    assert ugb == pytest.approx(1 / (2 * math.pi * 10e-9), rel=0.02)
+    assert margin == pytest.approx(90, abs=2)
+
+
+# EDGES AND THE WORSE OF TWO
+
+def test_rise_uses_the_high_level_and_fall_the_low():
+    loops = {model.LOW_LEVEL: single_pole(20e-9), model.MID_LEVEL: single_pole(15e-9),
+             model.HIGH_LEVEL: single_pole(10e-9)}
+    figures = model.settle_figures(loops)
+    assert figures["rise_ns"] == pytest.approx(10 * BAND_STEPS, rel=0.02)
+    assert figures["fall_ns"] == pytest.approx(20 * BAND_STEPS, rel=0.02)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(110.0, 80.0, 10.0), (100.0, 88.0, 10.0), (100.0, 72.0, 10.0)])
+def test_error_is_the_worse_edge(rise, fall, expected):
+    transistors = {"rise_ns": 100.0, "fall_ns": 80.0}
+    assert model.settle_error_pct({"rise_ns": rise, "fall_ns": fall}, transistors) == pytest.approx(expected)
+
+
+def test_error_picks_the_larger_in_both_orders():
+    transistors = {"rise_ns": 100.0, "fall_ns": 100.0}
+    assert model.settle_error_pct({"rise_ns": 105.0, "fall_ns": 120.0}, transistors) == pytest.approx(20.0)
+    assert model.settle_error_pct({"rise_ns": 120.0, "fall_ns": 105.0}, transistors) == pytest.approx(20.0)
+
+
+# DRIVER AGAINST STAGE VOLTAGE
+
+def test_stage_current_integrates_the_conductance():
+    loops = {0.1: replace(single_pole(), g2=4e-5), 0.35: replace(single_pole(), g2=2e-5),
+             0.6: replace(single_pole(), g2=2e-5)}
+    driver = model.Driver.from_loops(loops)
+    assert driver.current(0.35) == pytest.approx(3e-5 * 0.25)
+    assert driver.current(0.6) - driver.current(0.35) == pytest.approx(2e-5 * 0.25)
+    assert driver.current(0.0) == pytest.approx(-4e-6)
+
+
+# SMALL-SIGNAL PARAMETERS
+
+def test_parameters_from_admittances():
+    omega = 2 * math.pi * 1e7
+    nodes = model.FORCED
+    low = {(node, driven): 0j for node in nodes for driven in nodes}
+    high = dict(low)
+    low.update({("first", "inp"): 50e-6, ("first", "out"): -50e-6, ("mirror", "mirror"): 120e-6,
+                ("first", "mirror"): 118e-6, ("first", "first"): 1.5e-6, ("stage", "first"): 1.2e-3,
+                ("stage", "stage"): 10.02e-3, ("stage", "out"): -10e-3})
+    rz, cc = 7e3, 1e-12
+    branch = 1 / (rz + 1 / (1j * omega * cc))
+    high.update({("first", "first"): branch + 1j * omega * 0.9e-12, ("stage", "first"): -branch - 1j * omega * 50e-15,
+                 ("first", "stage"): -branch - 1j * omega * 50e-15, ("stage", "stage"): branch + 1j * omega * 0.3e-12})
+    loop = model.loop_from_admittances(low, high, omega, (rz, cc), {"input": 12e-6, "output": 60e-6})
+    assert loop.gm1 == pytest.approx(100e-6)
+    assert loop.gm6 == pytest.approx(1.2e-3)
+    assert loop.g2 == pytest.approx(20e-6)
+    assert loop.gsw == pytest.approx(10e-3)
+    assert loop.cfs == pytest.approx(50e-15)
+    assert loop.c1 == pytest.approx(0.85e-12)
+    assert loop.c2 == pytest.approx(0.25e-12)
+
+
+# OFFSET
+
+def test_offset_sigma_from_areas_and_coefficients():
+    loop = replace(single_pole(), gm1=100e-6, gm3=50e-6)
+    areas = {"XM1": 100.0, "XM2": 100.0, "XM3": 25.0, "XM4": 25.0}
+    pair = math.sqrt(2) * 10e-3 / 10
+    mirror = math.sqrt(2) * 5e-3 / 5 * 0.5
+    assert model.offset_sigma(loop, areas, 10e-3, 5e-3) == pytest.approx(math.hypot(pair, mirror))
+
+
+def test_mismatch_coefficient_read_from_the_card(tmp_path):
+    card = tmp_path / model.MISMATCH_FILE
+    card.parent.mkdir(parents=True)
+    card.write_text("+ sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt = 1.089e-02 ;  Pmos LowVt VT\n")
+    assert model.mismatch_coefficient("pfet_01v8_lvt", tmp_path) == pytest.approx(10.89e-3)
+    with pytest.raises(ModelError):
+        model.mismatch_coefficient("nfet_01v8_lvt", tmp_path)
+    with pytest.raises(ModelError):
+        model.mismatch_coefficient("pfet_01v8_lvt", tmp_path / "nokit")
+
+
+def test_device_areas_from_the_schematic():
+    areas = model.device_areas()
+    assert areas["XM1"] == areas["XM2"] > areas["XM3"] == areas["XM4"] > 0
+
+
+# MISSING OR GARBLED NGSPICE OUTPUT
+
+def test_missing_admittance_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.admittance_columns(tmp_path)
+
+
+def test_garbled_admittance_file_fails(tmp_path):
+    for driven in (*model.FORCED, "vdd"):
+        (tmp_path / f"drive_{driven}.dat").write_text((CASES / "model_drive_garbled.dat").read_text())
+    with pytest.raises(ModelError):
+        model.admittance_columns(tmp_path)
+
+
+def test_missing_operating_point_fails():
+    text = (CASES / "model_follower_truncated.log").read_text()
+    with pytest.raises(ModelError):
+        model.printed_values(text, ["v(first)", "v(stage)"])
+
+
+def test_printed_values_read_once():
+    text = (CASES / "model_follower_truncated.log").read_text()
+    assert model.printed_values(text, ["v(first)"]) == {"v(first)": pytest.approx(0.48999133660)}
+
+
+def test_missing_miller_branch_fails(tmp_path):
+    with pytest.raises(ModelError):
+        model.miller_branch(tmp_path, 2 * math.pi * 1e7)
+
+
+def test_missing_noise_point_fails(tmp_path):
+    (tmp_path / "noise.dat").write_text(" frequency inoise_spectrum\n 1.0e+01 1.0e-06\n 1.0e+03 1.0e-07\n")
+    with pytest.raises(ModelError):
+        model.flicker_point(tmp_path, 100.0)
+
+
+def test_bench_needs_signoff_environment(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["bench"]) == 1

@@ -1,0 +1,782 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import solve_ivp
+
+from thabu import measure
+from thabu.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "cells" / "thabu.spice"
+INPUT_STAGE = ROOT / "cells" / "thabu_input.spice"
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+SOURCE_RESISTANCE = 10e3    # bench source, ohm
+EDGE = 1e-9                 # bench edge, s
+LOW_LEVEL, MID_LEVEL, HIGH_LEVEL = 0.1, 0.35, 0.6
+WINDOW = 1e-6               # each transistor step has 1 us before the next edge
+EDGE_START = 5e-9
+NOISE_FREQUENCY = 100e3
+PSRR_FREQUENCIES = (("psrr_10k_db", 1e4), ("psrr_1m_db", 1e6))
+
+FORCED = ("inp", "mirror", "first", "stage", "out")
+LOW_FREQUENCY = 10.0        # conductances and transconductances, Hz
+HIGH_FREQUENCY = {"fast": 10e6, "low": 1e6}   # capacitances, near each mode's unity-gain frequency
+SWEEP = "ac dec 10 10 100meg"
+
+MISMATCH_FILE = "sky130A/libs.tech/combined/continuous/models_global.spice"
+PAIR, MIRROR = ("XM1", "XM2"), ("XM3", "XM4")
+
+
+class ModelError(Exception):
+    """A block simulation that failed or a figure that cannot be made."""
+
+
+# PARAMETERS
+
+@dataclass(frozen=True)
+class Loop:
+    """Small-signal parameters of the follower at one output level (SI units).
+
+    Conductances and transconductances are read at LOW_FREQUENCY, capacitances
+    at the mode's HIGH_FREQUENCY, each with every other node held.
+    """
+    i_tail: float       # tail current
+    i_driver: float     # driver current, equal to the load's
+    gm1: float          # one pair device
+    gm3: float          # mirror diode, with the pair's drain conductance
+    gm4: float          # mirror output
+    g1: float           # conductance at first
+    gm6: float          # driver
+    g2: float           # conductance at stage
+    gsw: float          # output switch
+    cin: float          # inp to ground, without the source
+    cgs: float          # each pair gate to the common source
+    cgd: float          # each pair gate to its drain
+    ctail: float        # common source to ground
+    c3: float           # mirror to ground
+    cm: float           # mirror to first, the mirror output's gate to drain
+    c1: float           # first to ground
+    cfs: float          # first to stage beside the Miller branch (driver's Cgd)
+    c2: float           # at stage
+    cso: float          # stage to out across the switch
+    co: float           # at out: sampling capacitor, inn's gate, wiring
+    rz: float           # Miller branch resistance, the switch's share included
+    cc: float           # Miller capacitor
+
+
+@dataclass(frozen=True)
+class Supply:
+    """Currents that 1 V on VDD drives into each held node."""
+    frequency: float
+    currents: dict
+
+
+NODES = ("inp", "tail", "mirror", "first", "miller", "stage", "out")
+
+
+def loop_from_admittances(y_low, y_high, omega, branch, currents):
+    """A Loop from the follower's admittance columns.
+
+    y_low and y_high map (node, driven node) to the current that the held node's
+    source delivers for 1 V on the driven node. branch is the Miller branch's
+    (rz, cc) from its own block simulation.
+    """
+    rz, cc = branch
+    yb = 1 / (rz + 1 / (1j * omega * cc))
+
+    def g(node, driven):
+        return y_low[node, driven].real
+
+    def c(node, driven, less=0j):
+        return (y_high[node, driven] - less).imag / omega
+
+    # The common source moves by half of a gate's swing. Its capacitance to ground
+    # takes current from the pair, which shows as a capacitive part of the far
+    # device's transconductance, a quarter of that capacitance. Its capacitance to
+    # the gates couples inp to inn at half of one gate's.
+    ctail = 2 * (c("mirror", "inp") + c("first", "out"))
+    cgs = -c("out", "inp") - c("inp", "out")
+    cgd = c("mirror", "inp") - c("first", "inp")
+    cm = -c("first", "mirror")
+    cfs = -c("first", "stage", -yb)
+    cso = -c("stage", "out")
+    return Loop(
+        i_tail=currents["input"],
+        i_driver=currents["output"],
+        gm1=g("first", "inp") - g("first", "out"),
+        gm3=g("mirror", "mirror"),
+        gm4=g("first", "mirror"),
+        g1=g("first", "first"),
+        gm6=g("stage", "first"),
+        g2=g("stage", "stage") + g("stage", "out"),
+        gsw=-g("stage", "out"),
+        cin=c("inp", "inp") - cgd - cgs / 2,
+        cgs=cgs,
+        cgd=cgd,
+        ctail=ctail,
+        c3=c("mirror", "mirror") - cgd - cm,
+        cm=cm,
+        c1=c("first", "first", yb) - cfs - cgd - cm,
+        cfs=cfs,
+        c2=c("stage", "stage", yb) - cfs - cso,
+        cso=cso,
+        co=c("out", "out") - cso - cgd - cgs / 2,
+        rz=rz,
+        cc=cc,
+    )
+
+
+def check_loop(loop, where):
+    """Every parameter finite and the physical ones positive, or a ModelError naming the first that is not."""
+    for name, value in asdict(loop).items():
+        # the couplings across the switch and the driver are small and may fit with either sign
+        if not math.isfinite(value) or value <= 0 and name not in ("cfs", "cso"):
+            raise ModelError(f"{where}: {name} = {value:g} from the block simulations")
+    return loop
+
+
+# SETTLING
+# Slewing and linear settling come out of one set of node equations, those of the
+# two-stage Miller amplifier with its nulling resistor (Design of Two Stage Ultra
+# Low Power CMOS OTA Using 180 nm Technology, section III). Each pair device
+# follows the subthreshold law I = I0 exp(VSG / (n UT)) about its operating point
+# (A Comparative Analysis of Ultra-Low-Power and Ultra-Low-Voltage CMOS Miller
+# OTAs, section II), with n UT = ID / gm1, so that the pair's output is
+# I_tail tanh(vid / (2 n UT)) once the common source has settled. Past about
+# 2 n UT of error the pair slews at I_tail into Cc, less what the common source's
+# own capacitance takes. The driver cannot carry less than no current, which bounds
+# a rising output at the load current into CL and Cc.
+
+def capacitance_matrix(p, broken=False):
+    """Node capacitances in the order of NODES, and with broken a last row and
+    column for inn, which carries the gate capacitances of the inverting device."""
+    index = {node: k for k, node in enumerate(NODES + ("inn",))}
+    c = np.zeros((8, 8))
+
+    def between(a, b, value):
+        c[index[a], index[a]] += value
+        c[index[b], index[b]] += value
+        c[index[a], index[b]] -= value
+        c[index[b], index[a]] -= value
+
+    for node, value in (("inp", p.cin), ("tail", p.ctail), ("mirror", p.c3), ("first", p.c1),
+                        ("stage", p.c2), ("out", p.co)):
+        c[index[node], index[node]] += value
+    c[index["miller"], index["miller"]] = p.cc
+    between("inp", "tail", p.cgs)
+    between("inn", "tail", p.cgs)
+    between("inp", "first", p.cgd)
+    between("inn", "mirror", p.cgd)
+    between("mirror", "first", p.cm)
+    between("first", "stage", p.cfs)
+    between("stage", "out", p.cso)
+    if broken:
+        return c
+    joined = np.vstack([np.eye(7), np.eye(7)[6]])
+    return joined.T @ c @ joined
+
+
+def subthreshold(current, transconductance, voltage):
+    """Change of a device's current, carrying current with transconductance at its
+    operating point, when its controlling voltage moves by voltage."""
+    return current * math.expm1(min(voltage * transconductance / current, 40.0))
+
+
+def node_currents(p, x, drive, inn=None, stage_current=None):
+    """Currents into each node of NODES, as deviations from the final operating point.
+    inn is out unless the loop is broken. stage_current, if given, is the current that
+    the stage's own conductance draws for a deviation of the stage voltage."""
+    inp, tail, mirror, first, miller, stage, out = x
+    inn = out if inn is None else inn
+    half = 0.5 * p.i_tail
+    i1 = subthreshold(half, p.gm1, tail - inn)
+    i2 = subthreshold(half, p.gm1, tail - inp)
+    diode = subthreshold(half, p.gm3, mirror)
+    mirrored = diode * p.gm4 / p.gm3
+    branch = (first - stage - miller) / p.rz
+    driver = subthreshold(p.i_driver, p.gm6, first)
+    return np.array([
+        (drive - inp) / SOURCE_RESISTANCE,
+        -i1 - i2,
+        i1 - diode,
+        i2 - mirrored - p.g1 * first - branch,
+        branch,
+        branch - driver - (p.g2 * stage if stage_current is None else stage_current(stage)) - p.gsw * (stage - out),
+        p.gsw * (stage - out),
+    ])
+
+
+def jacobian(p, drive=0.0):
+    """d(node currents)/d(node voltages) at the final operating point, and d/d(inn)
+    with inn held apart from out."""
+    nudge = 1e-7
+    columns = []
+    for k in range(8):
+        up, down = np.zeros(8), np.zeros(8)
+        up[k], down[k] = nudge, -nudge
+        columns.append((node_currents(p, up[:7], drive, up[7]) - node_currents(p, down[:7], drive, down[7])) / (2 * nudge))
+    matrix = np.array(columns).T
+    return matrix[:, :7], matrix[:, 7]
+
+
+def rest_state(p, drive, stage_current=None):
+    """The operating point for a constant drive, by Newton steps from the final one."""
+    x = np.zeros(7)
+    for _ in range(50):
+        currents = node_currents(p, x, drive, stage_current=stage_current)
+        closed = np.empty((7, 7))
+        for k in range(7):
+            nudge = np.zeros(7)
+            nudge[k] = 1e-7
+            closed[:, k] = (node_currents(p, x + nudge, drive, stage_current=stage_current)
+                            - node_currents(p, x - nudge, drive, stage_current=stage_current)) / 2e-7
+        move = np.linalg.solve(closed, -currents)
+        x = x + move
+        if np.max(np.abs(move)) < 1e-9:
+            return x
+    raise ModelError(f"no operating point for a drive of {drive:g} V")
+
+
+@dataclass(frozen=True)
+class Driver:
+    """The driver's gate-drain capacitance and the stage's conductance against the
+    stage voltage, interpolated between the loops' levels. Both grow as the driver
+    nears triode at the bottom of the range, so an edge slews against their
+    mid-range values and settles against their final ones."""
+    levels: tuple
+    cgd: tuple
+    conductance: tuple
+
+    @classmethod
+    def from_loops(cls, loops):
+        levels = tuple(sorted(loops))
+        return cls(levels, tuple(loops[level].cfs for level in levels), tuple(loops[level].g2 for level in levels))
+
+    def gate_drain(self, volts):
+        return float(np.interp(volts, self.levels, self.cgd))
+
+    def current(self, volts):
+        """The integral of the conductance from the lowest level to volts, with the
+        end conductances carried on outside the levels."""
+        levels, conductance = np.array(self.levels), np.array(self.conductance)
+        below = volts < levels[0]
+        span = np.clip(volts, levels[0], levels[-1])
+        inside = levels < span
+        edges = np.append(levels[inside], span)
+        values = np.interp(edges, levels, conductance)
+        total = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(edges)))
+        if below:
+            return conductance[0] * (volts - levels[0])
+        return total + conductance[-1] * max(volts - levels[-1], 0.0)
+
+
+def step_response(p, step, driver=None, level=0.0, t_end=WINDOW, t_start=EDGE_START):
+    """(time, out) after the drive moves by step to the final level along the bench's edge.
+    driver, if given, carries the stage-dependent parts; level is the final level."""
+    capacitance = capacitance_matrix(p)
+    inverse = np.linalg.inv(capacitance)
+    stage_current = None
+    if driver is not None:
+        at_level = driver.current(level)
+
+        def stage_current(stage):
+            return driver.current(level + stage) - at_level
+
+    def drive(t):
+        return -step + step * min(max((t - t_start) / EDGE, 0.0), 1.0)
+
+    def slope(t, x):
+        currents = node_currents(p, x, drive(t), stage_current=stage_current)
+        if driver is None:
+            return inverse @ currents
+        return np.linalg.solve(capacitance_matrix(replace(p, cfs=driver.gate_drain(level + x[5]))), currents)
+
+    time = np.linspace(0, t_end, int(round(t_end / 0.05e-9)) + 1)
+    solution = solve_ivp(slope, (0, t_end), rest_state(p, -step, stage_current), method="LSODA", t_eval=time,
+                         max_step=0.2e-9, rtol=1e-7, atol=1e-9)
+    if not solution.success or not np.all(np.isfinite(solution.y)):
+        raise ModelError(f"the node equations did not integrate: {solution.message}")
+    return solution.t, solution.y[6]
+
+
+def settling_time(p, step, driver=None, level=0.0, band=measure.BAND):
+    """Settling time (s) of a step to within band of its final value, from the drive's midpoint."""
+    time, out = step_response(p, step, driver, level)
+    return measure.settling_time(time, out, EDGE_START + EDGE / 2, time[-1], band)
+
+
+def settle_figures(loops, step=HIGH_LEVEL - LOW_LEVEL):
+    """Model settling (ns) of the rising edge with the loop at its final 0.6 V and
+    of the falling edge with the loop at its final 0.1 V."""
+    driver = Driver.from_loops(loops)
+    return {
+        "rise_ns": settling_time(loops[HIGH_LEVEL], step, driver, HIGH_LEVEL) * 1e9,
+        "fall_ns": settling_time(loops[LOW_LEVEL], -step, driver, LOW_LEVEL) * 1e9,
+    }
+
+
+def settle_error_pct(model, transistors):
+    """The worse of rise and fall of |model - transistors| / transistors, in percent."""
+    return max(abs(model[edge] - transistors[edge]) / transistors[edge] * 100 for edge in ("rise_ns", "fall_ns"))
+
+
+# LOOP GAIN AND SUPPLY REJECTION
+
+def loop_gain(p, frequency):
+    """Loop gain of the follower broken at inn: minus out's response to 1 V on inn."""
+    open_loop, inn = jacobian(p)
+    capacitance = capacitance_matrix(p, broken=True)
+    s = 2j * math.pi * frequency
+    system = s * capacitance[:7, :7] - open_loop
+    return -np.linalg.solve(system, inn - s * capacitance[:7, 7])[6]
+
+
+def unity_gain(p, start=1e3, stop=1e9):
+    """(frequency, phase margin in degrees) where the loop gain crosses unity."""
+    frequencies = np.logspace(math.log10(start), math.log10(stop), 2001)
+    gains = np.array([loop_gain(p, f) for f in frequencies])
+    above = np.flatnonzero(np.abs(gains) >= 1)
+    if not above.size or above[-1] == len(frequencies) - 1:
+        raise ModelError("the model's loop gain does not cross unity between 1 kHz and 1 GHz")
+    k = above[-1]
+    a, b = math.log(abs(gains[k])), math.log(abs(gains[k + 1]))
+    fraction = a / (a - b)
+    crossing = frequencies[k] * (frequencies[k + 1] / frequencies[k]) ** fraction
+    phase = np.degrees(np.unwrap(np.angle(gains)))
+    return crossing, 180 + float(np.interp(fraction, [0, 1], phase[k:k + 2]))
+
+
+def psrr_db(p, supply):
+    """Closed-loop rejection from VDD: out for the currents that the supply drives into each node."""
+    closed, inn = jacobian(p)
+    closed[:, 6] += inn
+    system = 2j * math.pi * supply.frequency * capacitance_matrix(p) - closed
+    injected = np.array([supply.currents.get(node, 0j) for node in NODES], dtype=complex)
+    return -20 * math.log10(abs(np.linalg.solve(system, injected)[6]))
+
+
+# OFFSET
+# Pelgrom's law with the kit's own mismatch coefficients: sigma(VT) = A_VT / sqrt(W L)
+# for each device, the mirror's share referred to the input by gm3 / gm1.
+
+def mismatch_coefficient(device, root=None):
+    """A_VT (V um) of a kit device from its models_global card."""
+    path = Path(root or os.environ.get("PDK_ROOT", "")) / MISMATCH_FILE
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read the kit's mismatch card {path}: {error.strerror}") from None
+    found = re.search(rf"sw_mm_vth0_sky130_fd_pr__{device}\s*=\s*(\S+)", text)
+    if not found:
+        raise ModelError(f"{path} has no mismatch coefficient for {device}")
+    return float(found[1])
+
+
+def device_areas(path=INPUT_STAGE):
+    """W L (um2) of each named device of the input stage's schematic."""
+    areas = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in PAIR + MIRROR:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            areas[words[0]] = float(sizes["w"]) * float(sizes["l"])
+    if missing := [name for name in PAIR + MIRROR if name not in areas]:
+        raise ModelError(f"{path}: no device {', '.join(missing)}")
+    return areas
+
+
+def offset_sigma(p, areas, a_pair, a_mirror):
+    """Input offset sigma (V) of the pair and the mirror."""
+    pair = math.hypot(*(a_pair / math.sqrt(areas[name]) for name in PAIR))
+    mirror = math.hypot(*(a_mirror / math.sqrt(areas[name]) for name in MIRROR)) * p.gm3 / p.gm1
+    return math.hypot(pair, mirror)
+
+
+# NOISE
+# Channel noise of a device near weak inversion is 2 q I_D = 4 k T (n / 2) gm, with
+# n = I_D / (gm UT). The pair and the mirror add at the input in the ratio of their
+# gm. The flicker part of the input stage is 1/f, scaled from its level at the
+# input stage's low frequency.
+
+def thermal_density(p, temperature):
+    """Input-referred channel noise (V^2/Hz) of the pair and the mirror."""
+    kt = BOLTZMANN * (temperature + 273.15)
+    ut = kt / CHARGE
+    slope = p.i_tail / 2 / (p.gm1 * ut)
+    gamma = slope / 2
+    return 2 * 4 * kt * gamma / p.gm1 * (1 + p.gm3 / p.gm1)
+
+
+def noise_density(p, temperature, flicker_at, flicker_frequency, frequency=NOISE_FREQUENCY):
+    """Input-referred noise (V/rtHz) at frequency: channel noise plus the 1/f part."""
+    thermal = thermal_density(p, temperature)
+    flicker = max(flicker_at**2 - thermal, 0.0) * flicker_frequency / frequency
+    return math.sqrt(thermal + flicker)
+
+
+# BLOCK SIMULATIONS
+
+def follower_lines(mode, top=TOP):
+    """The top level's blocks and route loads as a unity-gain follower, with the
+    input and output stages fed through their own ammeters."""
+    text = Path(top).read_text()
+    body = re.search(r"(?ims)^\.subckt\s+thabu\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise ModelError(f"{top}: no subcircuit thabu")
+    ports = body[1].split()
+    nets = {"vss": "0", "inn": "out", "en": "vdd", "fast": "vdd" if mode == "fast" else "0"}
+    if ports != ["vdd", "vss", "inp", "inn", "out", "iref", "en", "fast"]:
+        raise ModelError(f"{top}: unexpected ports {' '.join(ports)}")
+    lines, fed = [], set()
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        name, cell = words[0], words[-1]
+        if name[0].lower() not in "xc":
+            raise ModelError(f"{top}: unexpected element {name}")
+        last = -1 if name[0].lower() == "x" else len(words)
+        if name[0].lower() == "c":
+            last = 3
+        nodes = [nets.get(node, node) for node in words[1:last]]
+        if cell in ("thabu_input", "thabu_output"):
+            supply = "vdd_" + cell.split("_")[1]
+            nodes = [supply if node == "vdd" else node for node in nodes]
+            fed.add(cell)
+        lines.append(" ".join([name, *nodes, *words[last:]]))
+    if fed != {"thabu_input", "thabu_output"}:
+        raise ModelError(f"{top}: the input and output stages are not both instantiated")
+    return lines
+
+
+def follower_deck(level, mode, header, netlist):
+    """Operating point and admittance columns of the follower at one input level."""
+    held = "\n".join(f"Vhold_{node} hold_{node} 0 dc 0 ac 0\nChold_{node} hold_{node} {node} 1" for node in FORCED)
+    runs = []
+    for driven in (*FORCED, "vdd"):
+        source = "Vdd" if driven == "vdd" else f"Vhold_{driven}"
+        currents = " ".join(f"i(vhold_{node})" for node in FORCED)
+        runs.append(f"alter {source} acmag=1\n{SWEEP}\nwrdata drive_{driven}.dat {currents}\nalter {source} acmag=0")
+    return f"""* THABU model: follower from its blocks at {level} V, {mode} mode
+.include "{header}"
+.include "{netlist}"
+.param iref=1u
+
+Vdd vdd 0 dc {{vdd}} ac 0
+Vdd_input vdd vdd_input 0
+Vdd_output vdd vdd_output 0
+Iref iref 0 {{iref}}
+Vdrive drive 0 {level}
+Rsource drive inp {SOURCE_RESISTANCE:g}
+XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+{chr(10).join(follower_lines(mode))}
+
+* HELD NODES
+* one farad to a source holds a node for AC only, so the loop still sets every DC level
+{held}
+
+.control
+op
+print v(inp) v(mirror) v(first) v(stage) v(out) i(vdd_input) i(vdd_output)
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def miller_deck(first, stage, mode, header, netlist):
+    """The Miller branch between first and stage, with the switch that shorts its low-mode segment."""
+    return f"""* THABU model: Miller branch at first {first:.6f} V, stage {stage:.6f} V, {mode} mode
+.include "{header}"
+.include "{netlist}"
+
+Vdd vdd 0 {{vdd}}
+Iref vbp 0 1u
+Xbias vdd vbp bank thabu_bias
+Vfirst first 0 dc {first:.6f} ac 1
+Vstage stage 0 dc {stage:.6f}
+Xmiller first stage rmid 0 thabu_miller
+Xswitch vdd 0 vdd {"vdd" if mode == "fast" else "0"} vbp bank first mirror rmid stage out thabu_switch
+Cw_rmid rmid 0 5f
+
+.control
+{SWEEP}
+set wr_singlescale
+set wr_vecnames
+wrdata branch.dat i(vstage)
+.endc
+.end
+"""
+
+
+def admittance_columns(folder):
+    """{(node, driven): complex array} and the frequencies, from the follower's wrdata files."""
+    columns, frequencies = {}, None
+    for driven in (*FORCED, "vdd"):
+        path = Path(folder) / f"drive_{driven}.dat"
+        try:
+            names, table = measure.read_table(path)
+        except MeasureError as error:
+            raise ModelError(str(error)) from None
+        expected = ["frequency"] + [f"i(vhold_{node})" for node in FORCED for _ in "ri"]
+        if names != expected:
+            raise ModelError(f"{path}: columns {names}, expected {expected}")
+        if frequencies is None:
+            frequencies = table[:, 0]
+        elif not np.array_equal(frequencies, table[:, 0]):
+            raise ModelError(f"{path}: frequencies differ from the other runs")
+        for k, node in enumerate(FORCED):
+            # the held node's source delivers minus the current into its + terminal
+            columns[node, driven] = -(table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k])
+    return frequencies, columns
+
+
+def at_frequency(frequencies, columns, frequency):
+    """Every column at one swept frequency."""
+    index = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6))
+    if not index.size:
+        raise ModelError(f"the sweep has no point at {frequency:g} Hz")
+    return {key: complex(values[index[0]]) for key, values in columns.items()}
+
+
+def printed_values(text, names):
+    """The values that ngspice printed as 'name = number', for each name asked."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise ModelError(f"ngspice printed {name} {len(found)} times, expected once")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise ModelError(f"ngspice printed {name} = {found[0]!r}") from None
+    return values
+
+
+def run_ngspice(deck_path):
+    """Run one deck in its own folder; its log, or a ModelError if ngspice failed."""
+    deck_path = Path(deck_path)
+    log = deck_path.with_suffix(".log")
+    done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    problems = [line for line in text.splitlines()
+                if re.search(r"(?i)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                             r"could not find a valid modelname|unable to open|no such vector", line)]
+    if done.returncode != 0 or problems:
+        raise ModelError(f"{log}: ngspice failed: {(problems or ['exit status %d' % done.returncode])[0].strip()}")
+    if "Transient op finished" in text:
+        raise ModelError(f"{log}: the operating point converged only through the transient fallback")
+    return text
+
+
+def miller_branch(folder, omega):
+    """(rz, cc) of the Miller branch from its block simulation."""
+    path = Path(folder) / "branch.dat"
+    try:
+        frequencies, real, imaginary = measure.read_columns(path, 3)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    index = np.flatnonzero(np.isclose(frequencies, omega / (2 * math.pi), rtol=1e-6))
+    if not index.size:
+        raise ModelError(f"{path}: no point at {omega / (2 * math.pi):g} Hz")
+    # i(vstage) is the branch current arriving at stage for 1 V on first
+    impedance = 1 / complex(real[index[0]], imaginary[index[0]])
+    return impedance.real, -1 / (omega * impedance.imag)
+
+
+def block_parameters(folder, level, mode, header, netlist):
+    """Loop and Supply at one input level from the follower and Miller block simulations."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "follower.sp"
+    deck.write_text(follower_deck(level, mode, header, netlist))
+    text = run_ngspice(deck)
+    op = printed_values(text, ["v(first)", "v(stage)", "v(out)", "v(inp)", "i(vdd_input)", "i(vdd_output)"])
+    frequencies, columns = admittance_columns(folder)
+
+    branch_deck = folder / "miller.sp"
+    branch_deck.write_text(miller_deck(op["v(first)"], op["v(stage)"], mode, header, netlist))
+    run_ngspice(branch_deck)
+    high = HIGH_FREQUENCY[mode]
+    omega = 2 * math.pi * high
+    branch = miller_branch(folder, omega)
+
+    currents = {"input": op["i(vdd_input)"], "output": op["i(vdd_output)"]}
+    loop = loop_from_admittances(at_frequency(frequencies, columns, LOW_FREQUENCY),
+                                 at_frequency(frequencies, columns, high), omega, branch, currents)
+    supplies = []
+    for _, frequency in PSRR_FREQUENCIES:
+        held = at_frequency(frequencies, columns, frequency)
+        # the network takes from each node what its holding source delivers
+        supplies.append(Supply(frequency, {node: -held[node, "vdd"] for node in FORCED}))
+    systematic = op["v(out)"] - op["v(inp)"]
+    return check_loop(loop, f"{mode} mode at {level} V"), supplies, systematic
+
+
+def step_deck(header, netlist, top=TOP):
+    """The whole buffer on transistors: the settle bench's steps, 0.1 to 0.6 V and back."""
+    return f"""* THABU model: transistor steps beside the model
+.include "{header}"
+.include "{netlist}"
+.include "{top}"
+
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vfast fast 0 {{vdd}}
+Iref iref 0 1u
+Vdrive drive 0 pwl(0 0.1 500n 0.1 501n 0.6 1500n 0.6 1501n 0.1)
+Rsource drive inp {SOURCE_RESISTANCE:g}
+XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+Xdut vdd 0 inp out out iref en fast thabu
+
+.control
+save v(drive) v(out)
+tran 0.2n 2.5u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+wrdata steps.dat v(drive) v(out)
+.endc
+.end
+"""
+
+
+def noise_deck(level, header, netlist):
+    """The input stage alone, loaded by the driver and the Miller branch with stage held,
+    for its input-referred noise at low frequency."""
+    return f"""* THABU model: input stage noise at {level} V
+.include "{header}"
+.include "{netlist}"
+
+Vdd vdd 0 {{vdd}}
+Iref vbp 0 1u
+Xbias vdd vbp bank thabu_bias
+Vinp inp 0 dc {level} ac 1
+Xinput vdd 0 vbp inp inn first mirror thabu_input
+Xoutput vdd 0 vbp first stage thabu_output
+Xmiller first stage rmid 0 thabu_miller
+Xswitch vdd 0 vdd vdd vbp bank first mirror rmid stage out thabu_switch
+
+* stage drives inn at DC only and is held for AC
+Rservo stage inn 1e9
+Cservo inn 0 1
+Chold stage 0 1
+
+.control
+option sparse
+noise v(first) Vinp dec 10 10 1meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+
+def flicker_point(folder, frequency=100.0):
+    """(frequency, input-referred density in V/rtHz) of the input stage's noise run."""
+    path = Path(folder) / "noise.dat"
+    try:
+        frequencies, density = measure.read_columns(path, 2)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    index = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6))
+    if not index.size or not density[index[0]] > 0:
+        raise ModelError(f"{path}: no noise density at {frequency:g} Hz")
+    return frequency, float(density[index[0]])
+
+
+# BENCH
+
+def corner_environment():
+    """Header, netlist, run folder and temperature that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise ModelError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
+
+
+def run_bench(header, netlist, folder, temperature, mode="fast"):
+    """Every figure of the model bench, as an ordered dict."""
+    folder = Path(folder)
+    levels = (LOW_LEVEL, MID_LEVEL, HIGH_LEVEL)
+    steps = folder / "transistors"
+    steps.mkdir(parents=True, exist_ok=True)
+    (steps / "steps.sp").write_text(step_deck(header, netlist))
+    noise = folder / "noise"
+    noise.mkdir(parents=True, exist_ok=True)
+    (noise / "noise.sp").write_text(noise_deck(MID_LEVEL, header, netlist))
+
+    # the transistor steps run beside the block simulations
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor_run = pool.submit(run_ngspice, steps / "steps.sp")
+        results = {level: block_parameters(folder / f"level_{level:g}", level, mode, header, netlist) for level in levels}
+        run_ngspice(noise / "noise.sp")
+        transistor_run.result()
+
+    loops = {level: result[0] for level, result in results.items()}
+    supplies, systematic = results[MID_LEVEL][1], results[MID_LEVEL][2]
+    try:
+        transistors = measure.settle_figures(*measure.read_columns(steps / "steps.dat", 3))
+    except MeasureError as error:
+        raise ModelError(f"transistor steps: {error}") from None
+    model = settle_figures(loops)
+
+    areas = device_areas()
+    sigma = offset_sigma(loops[MID_LEVEL], areas, mismatch_coefficient("pfet_01v8_lvt"),
+                         mismatch_coefficient("nfet_01v8_lvt"))
+    flicker_frequency, flicker_density = flicker_point(noise)
+    figures = {
+        "settle_error_pct": settle_error_pct(model, transistors),
+        "settle_rise_ns": model["rise_ns"],
+        "settle_fall_ns": model["fall_ns"],
+        "transistor_rise_ns": transistors["rise_ns"],
+        "transistor_fall_ns": transistors["fall_ns"],
+        "offset_sigma_mv": sigma * 1e3,
+        "offset_systematic_mv": systematic * 1e3,
+        "noise_100k_nv": noise_density(loops[MID_LEVEL], temperature, flicker_density, flicker_frequency) * 1e9,
+    }
+    for (name, _), supply in zip(PSRR_FREQUENCIES, supplies):
+        figures[name] = psrr_db(loops[MID_LEVEL], supply)
+    for level in levels:
+        ugb, margin = unity_gain(loops[level])
+        label = f"{level:g}".replace("0.", "0v")
+        figures[f"ugb_{label}_mhz"] = ugb / 1e6
+        figures[f"pm_{label}_deg"] = margin
+    return figures
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["bench"]:
+        print("usage: python3 -m thabu.model bench", file=sys.stderr)
+        return 2
+    try:
+        figures = run_bench(*corner_environment())
+    except (ModelError, MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {measure.format_number(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
