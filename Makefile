@@ -7,9 +7,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PLOT_BENCHES := function settle loop psrr noise
+SIM_CORES ?= 2
+
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/thabu_*.tcl))
 
-.PHONY: setup gmid size sim plots crossings layout layout-plots test pytest signoff pending clean
+.PHONY: setup gmid size sim plots datasheet crossings sweeps layout layout-plots test pytest signoff pending clean
 
 setup: $(VENV)/.ready
 
@@ -19,7 +22,15 @@ $(VENV)/.ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-gmid: setup
+# GM/ID TABLES
+# One ngspice run writes every table, so the tables are one grouped target.
+GMID_DEVICES := pfet_01v8_lvt nfet_01v8_lvt pfet_01v8 nfet_01v8
+GMID_CORNERS := tt ss_cold ff_hot
+GMID_TABLES := $(foreach device,$(GMID_DEVICES),$(foreach corner,$(GMID_CORNERS),build/gmid/$(device)__$(corner).csv))
+
+gmid: $(GMID_TABLES)
+
+$(GMID_TABLES) &: thabu/gmid.py $(VENV)/.ready
 	$(PYTHON) -m thabu.gmid
 
 size: gmid
@@ -28,13 +39,25 @@ size: gmid
 sim: setup layout
 	signoff sim signoff/thabu.toml function --corner tt
 
-# doc/function_tt.png from the function bench at tt
-plots: sim
-	$(PYTHON) -m thabu.plot doc/function_tt.png
+# the plots of doc/ from the benches at tt on the extracted core, each run kept in build/plots/BENCH
+plots: setup layout
+	for bench in $(PLOT_BENCHES); do \
+		signoff sim signoff/thabu.toml $$bench --corner tt -j $(SIM_CORES) --out build/plots/$$bench || exit 1; \
+	done
+	signoff sim signoff/thabu.toml offset --corner tt --samples 30 -j $(SIM_CORES) --out build/plots/offset
+	$(PYTHON) -m thabu.plot
+
+# the electrical table of doc/datasheet.md and the results table of README.md from the last signoff run
+datasheet: setup
+	$(PYTHON) -m thabu.datasheet build/signoff/thabu/spec/values.csv
 
 # the short benches at the crossings of the ranges on the extracted core, recorded in doc/crossings.txt
 crossings: setup layout
 	$(PYTHON) -m thabu.crossings doc/crossings.txt
+
+# the sweeps too long for CI on the extracted core, each recorded in doc/sweeps/NAME.txt
+sweeps: setup layout
+	$(PYTHON) -m thabu.sweeps
 
 # each drawn block from its Magic script, written as build/layout/CELL.gds
 layout: $(LAYOUTS)
@@ -60,7 +83,7 @@ signoff: setup layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending:"; cat signoff/pending; test -s signoff/pending || echo "  no open items"
 
 test: pytest size signoff pending
 

@@ -287,3 +287,97 @@ Magic's full DRC. Not checked: KLayout's deck outside signoff, well proximity
 and length of diffusion at the pair's breaks, wire resistance (extraction is
 capacitance only), and the matching of the tail and load units to the bias
 diode, which is not drawn.
+
+Review of the model
+-------------------
+
+``thabu/model.py`` was read by a reviewer with no part in it, against the
+transistor runs of the settle, loop, psrr, noise and offset benches at tt,
+ss_cold, ff_hot and ff_hot_1v62 and the model bench's own run folders. Each
+case below was shown from those runs, with the model's functions called on
+their data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - M1
+     - The model agrees with the transistors at the 1 mV band, but not along
+       the way. At tt its fall reaches 0.37 V about 10 ns after the edge and
+       undershoots by 7.4 mV (0.5 mV on transistors), and the waveforms differ
+       by up to 69 mV. Judged at other bands the error is -34 to -40 % at
+       0.5 mV on every edge and 27 to 29 % at 5 mV on the falls at tt,
+       ff_hot and ff_hot_1v62. The driver's subthreshold law lets it carry
+       75 uA above its bias early in the fall, while the pair and the driver
+       run in moderate inversion.
+     - medium
+     - No change in this release. The specification's row compares the 1 mV
+       settling time, which is met at every corner (12.1 % worst). A
+       moderate-inversion law for the pair and the driver is the next step of
+       the model.
+     - Row ``model_settle``; ``doc/sweeps/model_steps.txt`` for other steps.
+   * - M2
+     - The bias line is not in the model. On each 0.5 V edge vbp moves by
+       about 8 mV and recovers with a time constant near 110 ns, and out
+       follows with a tail of 0.4 to 0.9 mV (0.53 mV at 150 ns at tt). The
+       transistor settling time sits just above that tail, so at 0.5 mV the
+       transistors take 156 ns on the tt rise against 102 ns in the model.
+     - medium
+     - No change in this release. Holding vbp in the follower run and letting
+       it set the tail and load currents would add the tail. The coupling of
+       stage to vbp in the load array is finding L2 above.
+     - Row ``model_settle``, step plots in the datasheet.
+   * - M3
+     - The noise figure was 2 to 11 % off the noise bench. The channel noise
+       counted the mirror in the ratio gm3/gm1 (1.15) where the shot-noise law
+       gives each of the four devices the same 2 q I_D, and the flicker part
+       was taken as 1/f from 100 Hz where the input stage's slope is 1.09 to
+       1.17.
+     - low
+     - Fixed. Each device now adds 2 q I_D, and the flicker level and slope
+       come from the input stage at 100 Hz and 1 kHz. The model reads 27.1,
+       23.3, 30.0 and 30.6 nV/rtHz against 28.2, 22.2, 33.0 and 33.7 from the
+       noise bench (tt, ss_cold, ff_hot, ff_hot_1v62).
+     - Model bench, ``noise_100k_nv``; ``tests/test_model.py``.
+   * - M4
+     - The model's offset sigma (1.665 mV) is 14 % above 200 mismatch samples
+       (1.458 mV) and 8 % above the 300 of the long sweep (1.54 mV). The kit's
+       coefficients, the area rule and the mirror's referral to the input
+       were checked and match.
+     - low
+     - No change. The cause was not found; the model is pessimistic.
+     - ``doc/sweeps/offset.txt``.
+   * - M5
+     - Only the driver's gate-drain capacitance follows the stage voltage. The
+       gate capacitance at first stays at the final level, 940 fF at the
+       start of a rise where the transistors have about 866 fF.
+     - low
+     - No change. Following it as well moved the settling times by less than
+       0.3 ns.
+     - Row ``model_settle``.
+   * - M6
+     - The first version's transistor step and noise decks were fast mode
+       only, so a low-mode model would have been judged against fast-mode
+       transistors.
+     - low
+     - The step deck takes the mode, and the long sweep judges the low-mode
+       model against low-mode transistor steps (within 1.1 and 10.6 % at tt).
+       The noise deck is used only in fast mode.
+     - ``doc/sweeps/model_steps.txt``.
+
+Checked and found sound in that review: every extraction formula of
+``loop_from_admittances`` derived by hand (the pair's gm cancels the tail's
+division and the body effect, and no capacitance is counted twice), the loop
+gain against the loop bench at all corners and levels (unity-gain frequency
+within 0.4 to 3 %, phase margin within 0.7 degree), the PSRR within 0.02 dB,
+low mode at tt, steps of 0.25 V and 10 mV at tt within 9.2 and 3 %, and the
+bench's exit status when a vector, an operating point or an include is
+missing, a step does not settle or a figure is not finite. Not checked: the
+cause of M4, which large-signal element shapes the fall, the Miller branch's
+own parasitics, noise and offset in low mode, and low mode at the other
+corners.

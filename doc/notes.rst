@@ -189,3 +189,36 @@ power-down, shares its charge with the sampling capacitor, and then settles in
 about 1.3 us. The wake-up peak (``wake_peak_v``, 0.89 V at tt and 0.64 to 0.86 V
 at the other corners, ``signoff run signoff/thabu.toml``) comes from the first
 wake-up at 0.1 V.
+
+Model loop without the pair's gate capacitances
+-----------------------------------------------
+
+The first model took the pair as one transconductance into first and the
+mirror, with every node's capacitance to ground. At 0.35 V and tt its loop
+crossed at 17.5 MHz with 80 degrees, against 16.1 MHz and 71 degrees from the
+loop bench, and its PSRR at 10 kHz read 55 dB against 74 dB. The held-node
+admittances showed why. The pair's gates couple to their common source
+(about 165 fF) and to their drains (about 83 fF), the mirror's output couples
+its gate to first (79 fF), and a tone on VDD also reaches the mirror, where it
+cancels what reaches first. The model now carries the common source as a node,
+those couplings, and the supply's current into every held node, and the loop
+gain is broken at inn with inn's own capacitances. Its unity-gain frequency,
+phase margin and PSRR then fall within 0.7 MHz, 0.3 degree and 0.02 dB of the
+benches at all four corners (``signoff run signoff/thabu.toml``).
+
+Model falls at the final level's driver
+---------------------------------------
+
+With every parameter taken at the edge's final level, the model's falling
+step took 114 ns at tt against 78 ns on transistors, and slewed at 7.4 V/us
+against 10.1 V/us. At 0.1 V out the driver is near triode: its gate-drain
+capacitance is 228 fF against 52 fF at 0.35 V, and the stage conductance is
+five times that at 0.35 V. Applied to the whole 0.5 V swing, the first slowed
+the slewing and the second pulled the stage towards its final level as a
+resistor would. A linear mirror also let the mirror output recover faster
+than a diode in weak inversion. The driver's gate-drain capacitance and the
+stage's conductance now follow the stage voltage between the levels 0.1, 0.35
+and 0.6 V, and the mirror and the driver follow the subthreshold law about
+their operating points. The worst error went from 46 to 12.1 % (ff_hot_1v62),
+and the falling step at tt now reads 74.6 ns (``signoff run
+signoff/thabu.toml``, model bench).

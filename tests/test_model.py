@@ -192,10 +192,35 @@ def test_missing_miller_branch_fails(tmp_path):
 def test_missing_noise_point_fails(tmp_path):
     (tmp_path / "noise.dat").write_text(" frequency inoise_spectrum\n 1.0e+01 1.0e-06\n 1.0e+03 1.0e-07\n")
     with pytest.raises(ModelError):
-        model.flicker_point(tmp_path, 100.0)
+        model.flicker_points(tmp_path)
+
+
+# NOISE
+
+def test_shot_noise_of_four_devices():
+    loop = replace(single_pole(), i_tail=10e-6, gm1=100e-6)
+    assert model.thermal_density(loop) == pytest.approx(8 * 1.602176634e-19 * 5e-6 / 1e-8)
+
+
+def test_flicker_follows_its_own_slope():
+    loop = replace(single_pole(), i_tail=10e-6, gm1=100e-6)
+    thermal = model.thermal_density(loop)
+    # excess of 100 thermal at 100 Hz and 10 thermal at 1 kHz: slope 1, 0.1 thermal at 100 kHz
+    flicker = ((100.0, math.sqrt(101 * thermal)), (1e3, math.sqrt(11 * thermal)))
+    assert model.noise_density(loop, flicker, 1e5) == pytest.approx(math.sqrt(1.1 * thermal))
+    # slope 2 from 100 to 1 kHz
+    flicker = ((100.0, math.sqrt(101 * thermal)), (1e3, math.sqrt(2 * thermal)))
+    assert model.noise_density(loop, flicker, 1e5) == pytest.approx(math.sqrt(1.0001 * thermal))
+
+
+def test_noise_without_flicker_fails():
+    loop = replace(single_pole(), i_tail=10e-6, gm1=100e-6)
+    thermal = model.thermal_density(loop)
+    with pytest.raises(ModelError):
+        model.noise_density(loop, ((100.0, math.sqrt(thermal)), (1e3, math.sqrt(thermal))))
 
 
 def test_bench_needs_signoff_environment(monkeypatch):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert model.main(["bench"]) == 1

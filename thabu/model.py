@@ -24,8 +24,10 @@ SOURCE_RESISTANCE = 10e3    # bench source, ohm
 EDGE = 1e-9                 # bench edge, s
 LOW_LEVEL, MID_LEVEL, HIGH_LEVEL = 0.1, 0.35, 0.6
 WINDOW = 1e-6               # each transistor step has 1 us before the next edge
+WINDOWS = {"fast": WINDOW, "low": 10 * WINDOW}
 EDGE_START = 5e-9
 NOISE_FREQUENCY = 100e3
+FLICKER_FREQUENCIES = (100.0, 1e3)
 PSRR_FREQUENCIES = (("psrr_10k_db", 1e4), ("psrr_1m_db", 1e6))
 
 FORCED = ("inp", "mirror", "first", "stage", "out")
@@ -301,17 +303,17 @@ def step_response(p, step, driver=None, level=0.0, t_end=WINDOW, t_start=EDGE_ST
             return inverse @ currents
         return np.linalg.solve(capacitance_matrix(replace(p, cfs=driver.gate_drain(level + x[5]))), currents)
 
-    time = np.linspace(0, t_end, int(round(t_end / 0.05e-9)) + 1)
+    time = np.linspace(0, t_end, 20001)
     solution = solve_ivp(slope, (0, t_end), rest_state(p, -step, stage_current), method="LSODA", t_eval=time,
-                         max_step=0.2e-9, rtol=1e-7, atol=1e-9)
+                         max_step=t_end / 5000, rtol=1e-7, atol=1e-9)
     if not solution.success or not np.all(np.isfinite(solution.y)):
         raise ModelError(f"the node equations did not integrate: {solution.message}")
     return solution.t, solution.y[6]
 
 
-def settling_time(p, step, driver=None, level=0.0, band=measure.BAND):
+def settling_time(p, step, driver=None, level=0.0, band=measure.BAND, t_end=WINDOW):
     """Settling time (s) of a step to within band of its final value, from the drive's midpoint."""
-    time, out = step_response(p, step, driver, level)
+    time, out = step_response(p, step, driver, level, t_end)
     return measure.settling_time(time, out, EDGE_START + EDGE / 2, time[-1], band)
 
 
@@ -403,25 +405,27 @@ def offset_sigma(p, areas, a_pair, a_mirror):
 
 
 # NOISE
-# Channel noise of a device near weak inversion is 2 q I_D = 4 k T (n / 2) gm, with
-# n = I_D / (gm UT). The pair and the mirror add at the input in the ratio of their
-# gm. The flicker part of the input stage is 1/f, scaled from its level at the
-# input stage's low frequency.
+# The channel noise of a device near weak inversion is shot noise, 2 q I_D. The
+# pair's and the mirror's four devices carry I_tail / 2 each and reach the input
+# through gm1. The flicker part of the input stage follows 1/f^alpha, with its
+# level and slope taken from the input stage's own density at two low frequencies.
 
-def thermal_density(p, temperature):
+def thermal_density(p):
     """Input-referred channel noise (V^2/Hz) of the pair and the mirror."""
-    kt = BOLTZMANN * (temperature + 273.15)
-    ut = kt / CHARGE
-    slope = p.i_tail / 2 / (p.gm1 * ut)
-    gamma = slope / 2
-    return 2 * 4 * kt * gamma / p.gm1 * (1 + p.gm3 / p.gm1)
+    return 4 * 2 * CHARGE * (p.i_tail / 2) / p.gm1**2
 
 
-def noise_density(p, temperature, flicker_at, flicker_frequency, frequency=NOISE_FREQUENCY):
-    """Input-referred noise (V/rtHz) at frequency: channel noise plus the 1/f part."""
-    thermal = thermal_density(p, temperature)
-    flicker = max(flicker_at**2 - thermal, 0.0) * flicker_frequency / frequency
-    return math.sqrt(thermal + flicker)
+def noise_density(p, flicker, frequency=NOISE_FREQUENCY):
+    """Input-referred noise (V/rtHz) at frequency: channel noise plus the flicker part.
+    flicker holds two (frequency, density) points of the input stage."""
+    thermal = thermal_density(p)
+    (low, at_low), (high, at_high) = flicker
+    excess_low, excess_high = at_low**2 - thermal, at_high**2 - thermal
+    if not excess_low > excess_high > 0:
+        raise ModelError(f"the input stage's noise at {low:g} and {high:g} Hz shows no flicker part above "
+                         f"{math.sqrt(thermal) * 1e9:.3g} nV/rtHz of channel noise")
+    alpha = math.log(excess_low / excess_high) / math.log(high / low)
+    return math.sqrt(thermal + excess_low * (low / frequency) ** alpha)
 
 
 # BLOCK SIMULATIONS
@@ -603,13 +607,25 @@ def block_parameters(folder, level, mode, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "follower.sp"
     deck.write_text(follower_deck(level, mode, header, netlist))
-    text = run_ngspice(deck)
-    op = printed_values(text, ["v(first)", "v(stage)", "v(out)", "v(inp)", "i(vdd_input)", "i(vdd_output)"])
-    frequencies, columns = admittance_columns(folder)
-
+    op = operating_point(run_ngspice(deck))
     branch_deck = folder / "miller.sp"
     branch_deck.write_text(miller_deck(op["v(first)"], op["v(stage)"], mode, header, netlist))
     run_ngspice(branch_deck)
+    return read_parameters(folder, level, mode)
+
+
+def operating_point(text):
+    return printed_values(text, ["v(first)", "v(stage)", "v(out)", "v(inp)", "i(vdd_input)", "i(vdd_output)"])
+
+
+def read_parameters(folder, level, mode):
+    """Loop, Supply and systematic offset from the block simulations already in folder."""
+    folder = Path(folder)
+    try:
+        op = operating_point((folder / "follower.log").read_text())
+    except OSError as error:
+        raise ModelError(f"cannot read {folder / 'follower.log'}: {error.strerror}") from None
+    frequencies, columns = admittance_columns(folder)
     high = HIGH_FREQUENCY[mode]
     omega = 2 * math.pi * high
     branch = miller_branch(folder, omega)
@@ -626,25 +642,28 @@ def block_parameters(folder, level, mode, header, netlist):
     return check_loop(loop, f"{mode} mode at {level} V"), supplies, systematic
 
 
-def step_deck(header, netlist, top=TOP):
-    """The whole buffer on transistors: the settle bench's steps, 0.1 to 0.6 V and back."""
-    return f"""* THABU model: transistor steps beside the model
+def step_deck(header, netlist, mode="fast", top=TOP):
+    """The whole buffer on transistors: the settle bench's steps, 0.1 to 0.6 V and back,
+    with windows ten times as long in low mode."""
+    scale = WINDOWS[mode] / WINDOW
+    rise, fall, stop = 500e-9 * scale, 1500e-9 * scale, 2500e-9 * scale
+    return f"""* THABU model: transistor steps beside the model, {mode} mode
 .include "{header}"
 .include "{netlist}"
 .include "{top}"
 
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
-Vfast fast 0 {{vdd}}
+Vfast fast 0 {"{vdd}" if mode == "fast" else 0}
 Iref iref 0 1u
-Vdrive drive 0 pwl(0 0.1 500n 0.1 501n 0.6 1500n 0.6 1501n 0.1)
+Vdrive drive 0 pwl(0 0.1 {rise:g} 0.1 {rise + EDGE:g} 0.6 {fall:g} 0.6 {fall + EDGE:g} 0.1)
 Rsource drive inp {SOURCE_RESISTANCE:g}
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 Xdut vdd 0 inp out out iref en fast thabu
 
 .control
 save v(drive) v(out)
-tran 0.2n 2.5u 0 0.5n
+tran {0.2e-9 * scale:g} {stop:g} 0 {0.5e-9 * scale:g}
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat v(drive) v(out)
@@ -686,31 +705,67 @@ wrdata noise.dat inoise_spectrum
 """
 
 
-def flicker_point(folder, frequency=100.0):
-    """(frequency, input-referred density in V/rtHz) of the input stage's noise run."""
+def flicker_points(folder, frequencies=FLICKER_FREQUENCIES):
+    """(frequency, input-referred density in V/rtHz) of the input stage's noise run at each frequency."""
     path = Path(folder) / "noise.dat"
     try:
-        frequencies, density = measure.read_columns(path, 2)
+        swept, density = measure.read_columns(path, 2)
     except MeasureError as error:
         raise ModelError(str(error)) from None
-    index = np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-6))
-    if not index.size or not density[index[0]] > 0:
-        raise ModelError(f"{path}: no noise density at {frequency:g} Hz")
-    return frequency, float(density[index[0]])
+    points = []
+    for frequency in frequencies:
+        index = np.flatnonzero(np.isclose(swept, frequency, rtol=1e-6))
+        if not index.size or not density[index[0]] > 0:
+            raise ModelError(f"{path}: no noise density at {frequency:g} Hz")
+        points.append((frequency, float(density[index[0]])))
+    return tuple(points)
+
+
+# SWEEPS
+
+def level_loops(folder, levels, mode, header, netlist):
+    """{level: Loop} from the block simulations at each level, each in its own folder."""
+    return {level: block_parameters(Path(folder) / f"{mode}_{level:g}", level, mode, header, netlist)[0]
+            for level in levels}
+
+
+def step_settling(loops, start, final, mode="fast"):
+    """Model settling time (s) from start to final, with the loop at final and the
+    driver's stage-dependent parts spanning every level of loops."""
+    return settling_time(loops[final], final - start, Driver.from_loops(loops), final, t_end=WINDOWS[mode])
+
+
+def transistor_steps(folder, header, netlist, mode="fast"):
+    """The transistor steps 0.1 to 0.6 V and back: {'rise_ns', 'fall_ns'}."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "steps.sp").write_text(step_deck(header, netlist, mode))
+    run_ngspice(folder / "steps.sp")
+    try:
+        return measure.settle_figures(*measure.read_columns(folder / "steps.dat", 3))
+    except MeasureError as error:
+        raise ModelError(f"transistor steps: {error}") from None
+
+
+def psrr_spectrum(p, folder):
+    """(frequencies, PSRR in dB) of the model, with the supply's injections from a level's follower run."""
+    frequencies, columns = admittance_columns(folder)
+    rejection = [psrr_db(p, Supply(f, {node: -columns[node, "vdd"][k] for node in FORCED}))
+                 for k, f in enumerate(frequencies)]
+    return frequencies, np.array(rejection)
 
 
 # BENCH
 
 def corner_environment():
-    """Header, netlist, run folder and temperature that signoff gives a command bench."""
+    """Header, netlist and run folder that signoff gives a command bench."""
     try:
-        return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_TEMP"]))
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise ModelError(f"{missing.args[0]} is not set; the model bench runs under signoff") from None
 
 
-def run_bench(header, netlist, folder, temperature, mode="fast"):
+def run_bench(header, netlist, folder, mode="fast"):
     """Every figure of the model bench, as an ordered dict."""
     folder = Path(folder)
     levels = (LOW_LEVEL, MID_LEVEL, HIGH_LEVEL)
@@ -739,7 +794,7 @@ def run_bench(header, netlist, folder, temperature, mode="fast"):
     areas = device_areas()
     sigma = offset_sigma(loops[MID_LEVEL], areas, mismatch_coefficient("pfet_01v8_lvt"),
                          mismatch_coefficient("nfet_01v8_lvt"))
-    flicker_frequency, flicker_density = flicker_point(noise)
+    flicker = flicker_points(noise)
     figures = {
         "settle_error_pct": settle_error_pct(model, transistors),
         "settle_rise_ns": model["rise_ns"],
@@ -748,7 +803,7 @@ def run_bench(header, netlist, folder, temperature, mode="fast"):
         "transistor_fall_ns": transistors["fall_ns"],
         "offset_sigma_mv": sigma * 1e3,
         "offset_systematic_mv": systematic * 1e3,
-        "noise_100k_nv": noise_density(loops[MID_LEVEL], temperature, flicker_density, flicker_frequency) * 1e9,
+        "noise_100k_nv": noise_density(loops[MID_LEVEL], flicker) * 1e9,
     }
     for (name, _), supply in zip(PSRR_FREQUENCIES, supplies):
         figures[name] = psrr_db(loops[MID_LEVEL], supply)

@@ -1,0 +1,9 @@
+* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=1
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.option seed=17 reltol=1e-4
+.temp 27
+.param vdd=1.8
