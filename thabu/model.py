@@ -149,15 +149,15 @@ def check_loop(loop, where):
 
 # SETTLING
 # Slewing and linear settling come out of one set of node equations, those of the
-# two-stage Miller amplifier with its nulling resistor (Design of Two Stage Ultra
-# Low Power CMOS OTA Using 180 nm Technology, section III). Each pair device
-# follows the subthreshold law I = I0 exp(VSG / (n UT)) about its operating point
-# (A Comparative Analysis of Ultra-Low-Power and Ultra-Low-Voltage CMOS Miller
-# OTAs, section II), with n UT = ID / gm1, so that the pair's output is
-# I_tail tanh(vid / (2 n UT)) once the common source has settled. Past about
-# 2 n UT of error the pair slews at I_tail into Cc, less what the common source's
-# own capacitance takes. The driver cannot carry less than no current, which bounds
-# a rising output at the load current into CL and Cc.
+# Miller-compensated two-stage amplifier (Design of Two Stage Ultra Low Power CMOS
+# Operational Transconductance Amplifier (OTA) Using 180 nm Technology, section III)
+# with its nulling resistor. Each pair device follows the subthreshold law
+# I = I0 exp(VSG / (n UT)) about its operating point, with n UT = ID / gm1, so that
+# the pair's output is I_tail tanh(vid / (2 n UT)) once the common source has
+# settled. Past about 2 n UT of error the pair slews at I_tail into Cc, less what
+# the common source's own capacitance takes. The driver follows the same law, so
+# it cannot carry less than no current, which bounds a rising output at the load
+# current into CL and Cc.
 
 def capacitance_matrix(p, broken=False):
     """Node capacitances in the order of NODES, and with broken a last row and
