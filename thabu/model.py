@@ -218,17 +218,29 @@ def node_currents(p, x, drive, inn=None, stage_current=None):
     ])
 
 
-def jacobian(p, drive=0.0):
-    """d(node currents)/d(node voltages) at the final operating point, and d/d(inn)
-    with inn held apart from out."""
+def jacobian(p, x=None, drive=0.0, stage_current=None):
+    """d(node currents)/d(node voltages) about the state x (the final operating point
+    by default), and d/d(inn) with inn held apart from out."""
+    base = np.zeros(8)
+    if x is not None:
+        base[:7], base[7] = x, x[6]
     nudge = 1e-7
     columns = []
     for k in range(8):
-        up, down = np.zeros(8), np.zeros(8)
-        up[k], down[k] = nudge, -nudge
-        columns.append((node_currents(p, up[:7], drive, up[7]) - node_currents(p, down[:7], drive, down[7])) / (2 * nudge))
+        up, down = base.copy(), base.copy()
+        up[k] += nudge
+        down[k] -= nudge
+        columns.append((node_currents(p, up[:7], drive, up[7], stage_current)
+                        - node_currents(p, down[:7], drive, down[7], stage_current)) / (2 * nudge))
     matrix = np.array(columns).T
     return matrix[:, :7], matrix[:, 7]
+
+
+def closed_jacobian(p, x=None, drive=0.0, stage_current=None):
+    """The Jacobian with inn tied to out, as the follower has it."""
+    open_loop, inn = jacobian(p, x, drive, stage_current)
+    open_loop[:, 6] += inn
+    return open_loop
 
 
 def rest_state(p, drive, stage_current=None):
@@ -236,13 +248,7 @@ def rest_state(p, drive, stage_current=None):
     x = np.zeros(7)
     for _ in range(50):
         currents = node_currents(p, x, drive, stage_current=stage_current)
-        closed = np.empty((7, 7))
-        for k in range(7):
-            nudge = np.zeros(7)
-            nudge[k] = 1e-7
-            closed[:, k] = (node_currents(p, x + nudge, drive, stage_current=stage_current)
-                            - node_currents(p, x - nudge, drive, stage_current=stage_current)) / 2e-7
-        move = np.linalg.solve(closed, -currents)
+        move = np.linalg.solve(closed_jacobian(p, x, drive, stage_current), -currents)
         x = x + move
         if np.max(np.abs(move)) < 1e-9:
             return x
@@ -334,19 +340,22 @@ def settle_error_pct(model, transistors):
 
 # LOOP GAIN AND SUPPLY REJECTION
 
-def loop_gain(p, frequency):
-    """Loop gain of the follower broken at inn: minus out's response to 1 V on inn."""
+def loop_gains(p, frequencies):
+    """Loop gain of the follower broken at inn at each frequency: minus out's response to 1 V on inn."""
     open_loop, inn = jacobian(p)
     capacitance = capacitance_matrix(p, broken=True)
-    s = 2j * math.pi * frequency
-    system = s * capacitance[:7, :7] - open_loop
-    return -np.linalg.solve(system, inn - s * capacitance[:7, 7])[6]
+    gains = []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        system = s * capacitance[:7, :7] - open_loop
+        gains.append(-np.linalg.solve(system, inn - s * capacitance[:7, 7])[6])
+    return np.array(gains)
 
 
 def unity_gain(p, start=1e3, stop=1e9):
     """(frequency, phase margin in degrees) where the loop gain crosses unity."""
     frequencies = np.logspace(math.log10(start), math.log10(stop), 2001)
-    gains = np.array([loop_gain(p, f) for f in frequencies])
+    gains = loop_gains(p, frequencies)
     above = np.flatnonzero(np.abs(gains) >= 1)
     if not above.size or above[-1] == len(frequencies) - 1:
         raise ModelError("the model's loop gain does not cross unity between 1 kHz and 1 GHz")
@@ -360,9 +369,7 @@ def unity_gain(p, start=1e3, stop=1e9):
 
 def psrr_db(p, supply):
     """Closed-loop rejection from VDD: out for the currents that the supply drives into each node."""
-    closed, inn = jacobian(p)
-    closed[:, 6] += inn
-    system = 2j * math.pi * supply.frequency * capacitance_matrix(p) - closed
+    system = 2j * math.pi * supply.frequency * capacitance_matrix(p) - closed_jacobian(p)
     injected = np.array([supply.currents.get(node, 0j) for node in NODES], dtype=complex)
     return -20 * math.log10(abs(np.linalg.solve(system, injected)[6]))
 
@@ -449,9 +456,7 @@ def follower_lines(mode, top=TOP):
         name, cell = words[0], words[-1]
         if name[0].lower() not in "xc":
             raise ModelError(f"{top}: unexpected element {name}")
-        last = -1 if name[0].lower() == "x" else len(words)
-        if name[0].lower() == "c":
-            last = 3
+        last = -1 if name[0].lower() == "x" else 3
         nodes = [nets.get(node, node) for node in words[1:last]]
         if cell in ("thabu_input", "thabu_output"):
             supply = "vdd_" + cell.split("_")[1]
@@ -500,6 +505,11 @@ set wr_vecnames
 """
 
 
+def route_loads(net, mode):
+    """The top level's route loads on one net."""
+    return [line for line in follower_lines(mode) if line[0].lower() == "c" and net in line.split()[1:3]]
+
+
 def miller_deck(first, stage, mode, header, netlist):
     """The Miller branch between first and stage, with the switch that shorts its low-mode segment."""
     return f"""* THABU model: Miller branch at first {first:.6f} V, stage {stage:.6f} V, {mode} mode
@@ -513,7 +523,7 @@ Vfirst first 0 dc {first:.6f} ac 1
 Vstage stage 0 dc {stage:.6f}
 Xmiller first stage rmid 0 thabu_miller
 Xswitch vdd 0 vdd {"vdd" if mode == "fast" else "0"} vbp bank first mirror rmid stage out thabu_switch
-Cw_rmid rmid 0 5f
+{chr(10).join(route_loads("rmid", mode))}
 
 .control
 {SWEEP}

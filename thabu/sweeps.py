@@ -382,7 +382,7 @@ def spice_environment(record):
 
 
 def model_steps(record, cores):
-    folders, summaries = model_run(record, cores=cores)
+    folders, _ = model_run(record, cores=cores)
     if "tt" not in folders:
         record.fail("the model bench did not run at tt")
         return
