@@ -11,6 +11,7 @@
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 1u 0 {1u+edge} {vdd} 24u {vdd} 26u 0 28u 0 {28u+edge} {vdd} 31u {vdd} 33u 0)
 Vfast fast 0 pwl(0 {vdd} 5u {vdd} {5u+edge} 0 19u 0 {19u+edge} {vdd})
+Vboost boost 0 0
 Iref iref 0 1u
 Vdrive drive 0 pwl(0 0.1 3u 0.1 {3u+edge} 0.6 4u 0.6 {4u+edge} 0.1
 + 7u 0.1 {7u+edge} 0.6 11u 0.6 {11u+edge} 0.1 15u 0.1 {15u+edge} 0.6
@@ -18,7 +19,7 @@ Vdrive drive 0 pwl(0 0.1 3u 0.1 {3u+edge} 0.6 4u 0.6 {4u+edge} 0.1
 + 27u 0.1 {27u+edge} 0.6)
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdut vdd 0 inp out out iref en fast thabu
+Xdut vdd 0 inp out out iref en fast boost thabu
 
 .control
 save v(drive) v(out) v(fast) v(en) v(iref) i(vdd)

@@ -4,9 +4,10 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
+Vboost boost 0 0
 Iref iref 0 1u
 Vinp inp 0 dc 0.35 ac 1
-Xdut vdd 0 inp inn out iref en fast thabu
+Xdut vdd 0 inp inn out iref en fast boost thabu
 
 * servo: closes the loop at DC only
 Rservo out inn 1e9

@@ -3,11 +3,11 @@
 .include cells/thabu_output.spice
 
 Vdd vdd 0 {vdd}
-Iref vbp 0 1u
-Xbias vdd vbp vdd thabu_bias
+Iref vbc 0 1u
+Xbias vdd 0 vbp vbc vdd vdd thabu_bias
 Vinp inp 0 dc 0.35 ac 1
 Xdut vdd 0 vbp inp inn first mirror thabu_input
-Xload vdd 0 vbp first stage thabu_output
+Xload vdd 0 vbp vbc first stage thabu_output
 XCload stage 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * servo: stage drives inn at DC only, so first rests where the driver balances

@@ -5,11 +5,12 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
+Vboost boost 0 0
 Iref iref 0 {iref}
 Vdrive drive 0 0.35
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdut vdd 0 inp inn out iref en fast thabu
+Xdut vdd 0 inp inn out iref en fast boost thabu
 
 * probe: breaks the loop between out and inn for AC only
 Vprobe inn out dc 0 ac 1

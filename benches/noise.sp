@@ -4,12 +4,13 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
+Vboost boost 0 0
 Iref iref 0 1u
 Vdrive drive 0 dc 0.35 ac 1
 * the source resistor is kept silent: its own 13 nV/rtHz is not the buffer's
 Rsource drive inp 10k noisy=0
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdut vdd 0 inp out out iref en fast thabu
+Xdut vdd 0 inp out out iref en fast boost thabu
 
 .control
 option sparse

@@ -5,11 +5,12 @@
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
+Vboost boost 0 0
 Iref iref 0 {iref}
 Vdrive drive 0 pwl(0 0.1 500n 0.1 501n 0.6 1500n 0.6 1501n 0.1)
 Rsource drive inp 10k
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdut vdd 0 inp out out iref en fast thabu
+Xdut vdd 0 inp out out iref en fast boost thabu
 
 .control
 save v(drive) v(out)

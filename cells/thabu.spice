@@ -1,18 +1,20 @@
 * thabu
-.subckt thabu vdd vss inp inn out iref en fast
-Xbias vdd iref bank thabu_bias
-Xinput vdd vss iref inp inn first mirror thabu_input
-Xoutput vdd vss iref first stage thabu_output
-Xmiller first stage rmid vss thabu_miller
-Xswitch vdd vss en fast iref bank first mirror rmid stage out thabu_switch
+.subckt thabu vdd vss inp inn out iref en fast boost
+Xbias vdd vss vbp iref bank stack thabu_bias
+Xinput vdd vss vbp inp inn first mirror thabu_input
+Xoutput vdd vss vbp iref first stage thabu_output
+Xmiller first stage rmid tap vss thabu_miller
+Xswitch vdd vss en fast boost vbp bank stack first mirror rmid tap stage out thabu_switch
 
 * WIRE LOADS
 * Routes between blocks at about 0.1 fF/um; the wiring inside the drawn input and output
 * stages comes from their extraction.
-Cw_vbp iref vdd 10f
+Cw_vbp vbp vdd 10f
+Cw_vbc iref vdd 5f
 Cw_first first vss 10f
 Cw_mirror mirror vss 5f
 Cw_stage stage vss 10f
 Cw_out out vss 30f
 Cw_rmid rmid vss 5f
+Cw_tap tap vss 5f
 .ends thabu

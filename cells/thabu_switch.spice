@@ -1,5 +1,5 @@
 * thabu_switch
-.subckt thabu_switch vdd vss en fast vbp bank first mirror rmid stage out
+.subckt thabu_switch vdd vss en fast boost vbp bank stack first mirror rmid tap stage out
 
 * ENABLE CHAIN
 * A Schmitt trigger squares up a slow en edge, so that each later stage acts one inverter after
@@ -30,6 +30,14 @@ XPK bank fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * RZ SHORT
 * first sits near 0.5 V, where a PMOS half would never conduct
 XNR first fast rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 0.29 kohm at tt, part of the fast Rz
+
+* BOOST SWITCHES
+* Boost needs fast and boost both high, so the diode short is two PMOS in parallel and the
+* Rz short two NMOS in series; low mode then ignores boost with no gate between the pins.
+XPS1 stack boost vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 1 mV of drop at 1 uA, so fast mode keeps its currents
+XPS2 stack fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XPS1, shorts the stack in low mode
+XNZ1 rmid fast zmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XNR; twice the width costs 2 deg of boost margin at ff_hot
+XNZ2 zmid boost tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * OUTPUT SWITCH
 * opens ahead of every clamp, so that out holds its sample while the stage dies
