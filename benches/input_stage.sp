@@ -3,7 +3,7 @@
 .include cells/thabu_output.spice
 
 Vdd vdd 0 {vdd}
-Iref vbc 0 1u
+Iref vbp 0 1u
 Xbias vdd 0 vbp vbc vdd vdd thabu_bias
 Vinp inp 0 dc 0.35 ac 1
 Xdut vdd 0 vbp inp inn first mirror thabu_input

@@ -1,11 +1,11 @@
-* THABU loop: loop gain of the follower by double injection
+* THABU loop: loop gain of the follower by double injection, boost, fast and low
 .include cells/thabu.spice
 .param iref=1u
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vfast fast 0 {vdd}
-Vboost boost 0 0
+Vboost boost 0 {vdd}
 Iref iref 0 {iref}
 Vdrive drive 0 0.35
 Rsource drive inp 10k
@@ -17,8 +17,12 @@ Vprobe inn out dc 0 ac 1
 Iprobe 0 inn dc 0 ac 0
 
 .control
-foreach speed 1 0
-  set mode = fast
+foreach speed 2 1 0
+  set mode = boost
+  if $speed = 1
+    set mode = fast
+    alter Vboost dc=0
+  end
   if $speed = 0
     set mode = low
     alter Vfast dc=0

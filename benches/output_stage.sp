@@ -3,7 +3,7 @@
 .include cells/thabu_miller.spice
 
 Vdd vdd 0 {vdd}
-Iref vbc 0 1u
+Iref vbp 0 1u
 Xbias vdd 0 vbp vbc vdd vdd thabu_bias
 Xdut vdd 0 vbp vbc first stage thabu_output
 

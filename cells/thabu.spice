@@ -1,16 +1,16 @@
 * thabu
 .subckt thabu vdd vss inp inn out iref en fast boost
-Xbias vdd vss vbp iref bank stack thabu_bias
-Xinput vdd vss vbp inp inn first mirror thabu_input
-Xoutput vdd vss vbp iref first stage thabu_output
+Xbias vdd vss iref vbc bank stack thabu_bias
+Xinput vdd vss iref inp inn first mirror thabu_input
+Xoutput vdd vss iref vbc first stage thabu_output
 Xmiller first stage rmid tap vss thabu_miller
-Xswitch vdd vss en fast boost vbp bank stack first mirror rmid tap stage out thabu_switch
+Xswitch vdd vss en fast boost iref bank stack first mirror rmid tap stage out thabu_switch
 
 * WIRE LOADS
 * Routes between blocks at about 0.1 fF/um; the wiring inside the drawn input and output
 * stages comes from their extraction.
-Cw_vbp vbp vdd 10f
-Cw_vbc iref vdd 5f
+Cw_vbp iref vdd 10f
+Cw_vbc vbc vdd 5f
 Cw_first first vss 10f
 Cw_mirror mirror vss 5f
 Cw_stage stage vss 10f

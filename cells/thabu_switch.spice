@@ -33,11 +33,20 @@ XNR first fast rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 
 
 * BOOST SWITCHES
 * Boost needs fast and boost both high, so the diode short is two PMOS in parallel and the
-* Rz short two NMOS in series; low mode then ignores boost with no gate between the pins.
+* Rz short three NMOS in series; low mode then ignores boost with no gate between the pins.
+* The boost switch sits between two fast switches, which keep its gate charge off rmid and
+* tap when boost toggles in low mode.
 XPS1 stack boost vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 1 mV of drop at 1 uA, so fast mode keeps its currents
 XPS2 stack fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XPS1, shorts the stack in low mode
 XNZ1 rmid fast zmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XNR; twice the width costs 2 deg of boost margin at ff_hot
-XNZ2 zmid boost tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XNZ2 zmid boost zgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XNZ3 zgate fast tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* In low mode zmid and zgate float. When boost falls there, XNZ2's channel charge drove
+* them to -0.4 V at ff_hot, XNZ1 and XNZ3 conducted and out moved by 2.4 mV; these gates
+* hold them within 0.1 V.
+XCZ1 vdd zmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 34 fF, ten times XNZ2's channel charge over its gate swing
+XCZ2 vdd zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SWITCH
 * opens ahead of every clamp, so that out holds its sample while the stage dies

@@ -270,8 +270,10 @@ def test_timing_from_each_corner(tmp_path):
     text = (CASES / "datasheet_function_post.log").read_text()
     values = _function_logs(tmp_path, ["tt", "ss"], text)
     found = datasheet.timing_values(values, ["tt", "ss"])
-    assert found["wake_ns"] == {"tt": pytest.approx(1259.83), "ss": pytest.approx(1259.83)}
-    assert found["idd_off_ua"]["ss"] == pytest.approx(1.00303)
+    assert found["wake_ns"] == {"tt": pytest.approx(1394.48), "ss": pytest.approx(1394.48)}
+    assert found["idd_off_ua"]["ss"] == pytest.approx(1.00315)
+    assert found["recovery_low_boost_ns"]["tt"] == pytest.approx(999.111)
+    assert found["recovery_boost_fast_ns"]["tt"] == pytest.approx(476.507)
 
 
 def test_timing_picks_min_and_max_in_both_orders():
@@ -288,7 +290,7 @@ def test_timing_without_a_log_fails(tmp_path):
 
 
 def test_timing_with_a_garbled_figure_fails(tmp_path):
-    text = (CASES / "datasheet_function_post.log").read_text().replace("glitch_mv = 37.2854", "glitch_mv = 37.2B54")
+    text = (CASES / "datasheet_function_post.log").read_text().replace("glitch_mv = 48.5655", "glitch_mv = 48.5B55")
     values = _function_logs(tmp_path, ["tt"], text)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.timing_values(values, ["tt"])

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from thabu import measure
-from thabu.measure import MeasureError
+from thabu.measure import FUNCTION_COLUMNS, MeasureError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -106,7 +106,7 @@ def test_settle_through_a_written_file(tmp_path, capsys):
     status, stdout, stderr = run_main(capsys, "settle", path)
     assert status == 0, stderr
     figures = figures_from(stdout)
-    assert list(figures) == ["rise_ns", "fall_ns"]
+    assert list(figures) == ["rise_ns", "fall_ns", "rise_fine_ns", "fall_fine_ns"]
     assert figures["rise_ns"] == pytest.approx(124.29, rel=0.01)
     assert figures["fall_ns"] == pytest.approx(124.29, rel=0.01)
 
@@ -162,55 +162,201 @@ def test_settle_needs_both_directions():
         measure.settle_figures(t, np.full_like(t, LOW), out)
 
 
+# FINE SETTLING AND THE BIAS LINE
+
+def test_fine_band_is_a_quarter_millivolt():
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    figures = measure.settle_bench_figures(t, drive, out)
+    assert list(figures) == ["rise_ns", "fall_ns", "rise_fine_ns", "fall_fine_ns"]
+    assert figures["rise_ns"] == pytest.approx(20 * math.log(500), rel=1e-3)          # 124.3 ns
+    assert figures["rise_fine_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)    # 152.0 ns
+    assert figures["fall_fine_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)
+
+
+@pytest.mark.parametrize("initial, events", [RISE_FIRST, FALL_FIRST], ids=["rise_first", "fall_first"])
+def test_fine_settling_picks_the_worst_of_each(initial, events):
+    t, drive, out = step_pair(2500 * NS, initial, [(t0 * NS, level, tau * NS) for t0, level, tau in events])
+    figures = measure.settle_bench_figures(t, drive, out)
+    assert figures["rise_fine_ns"] == pytest.approx(settle_ns(14, band=0.25e-3), rel=1e-3)   # 106.4 ns
+    assert figures["fall_fine_ns"] == pytest.approx(settle_ns(30, band=0.25e-3), rel=1e-3)   # 228.0 ns
+
+
+def test_a_tail_inside_1_mv_fails_the_fine_band():
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    out = out + 0.5e-3 * np.sin(2 * np.pi * t / (50 * NS)) * (t > 700 * NS)
+    assert measure.settle_figures(t, drive, out)["fall_ns"] < 200
+    with pytest.raises(MeasureError, match="does not settle to 0.25 mV"):
+        measure.settle_bench_figures(t, drive, out)
+
+
+def kicked_bias(t, kicks, tau=60 * NS, base=0.75):
+    """The bias line at base, kicked by each (t_edge, size) and recovering with tau."""
+    bias = np.full_like(t, base)
+    for t_edge, size in kicks:
+        after = t >= t_edge
+        bias[after] += size * np.exp(-(t[after] - t_edge) / tau)
+    return bias
+
+
+@pytest.mark.parametrize("rise_kick, fall_kick", [(-2e-3, 3e-3), (3e-3, -2e-3), (-3e-3, 2e-3)])
+def test_kick_is_the_largest_move_of_the_bias_line(rise_kick, fall_kick):
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    bias = kicked_bias(t, [(100.5 * NS, rise_kick), (700.5 * NS, fall_kick)])
+    figures = measure.settle_bench_figures(t, drive, out, bias)
+    assert list(figures)[-1] == "kick_mv"
+    assert figures["kick_mv"] == pytest.approx(3.0, abs=1e-3)
+
+
+def test_kick_is_taken_from_the_level_before_each_edge():
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    # the rise dips 1 mV and ends 1.5 mV higher; the fall kicks 1.2 mV up from there
+    bias = kicked_bias(t, [(100.5 * NS, -2.5e-3), (700.5 * NS, 1.2e-3)]) + 1.5e-3 * (t >= 100.5 * NS)
+    figures = measure.settle_bench_figures(t, drive, out, bias)
+    assert figures["kick_mv"] == pytest.approx(1.5, abs=1e-3)    # 2.5 from the final level, 2.7 from the first
+
+
+def test_settle_with_the_bias_line_and_a_prefix(tmp_path, capsys):
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 10 * NS), (700 * NS, LOW, 12 * NS)])
+    bias = kicked_bias(t, [(100.5 * NS, -2e-3), (700.5 * NS, 2.5e-3)])
+    path = write_wrdata(tmp_path / "settle_boost.dat", ["time", "v(drive)", "v(out)", "v(iref)"],
+                        [t, drive, out, bias])
+    status, stdout, stderr = run_main(capsys, "settle", path, "--prefix", "boost_")
+    assert status == 0, stderr
+    figures = figures_from(stdout)
+    assert list(figures) == ["boost_rise_ns", "boost_fall_ns", "boost_rise_fine_ns", "boost_fall_fine_ns",
+                             "boost_kick_mv"]
+    assert figures["boost_rise_ns"] == pytest.approx(settle_ns(10), rel=1e-3)                  # 62.1 ns
+    assert figures["boost_fall_fine_ns"] == pytest.approx(settle_ns(12, band=0.25e-3), rel=1e-3)  # 91.2 ns
+    assert figures["boost_kick_mv"] == pytest.approx(2.5, abs=1e-3)
+
+
+def test_band_option_leaves_the_fine_band(tmp_path, capsys):
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    path = write_wrdata(tmp_path / "settle.dat", ["time", "v(drive)", "v(out)"], [t, drive, out])
+    status, stdout, _ = run_main(capsys, "settle", path, "--band-mv", "2", "--prefix", "p_")
+    assert status == 0
+    figures = figures_from(stdout)
+    assert figures["p_rise_ns"] == pytest.approx(20 * math.log(250), rel=1e-3)
+    assert figures["p_rise_fine_ns"] == pytest.approx(20 * math.log(2000), rel=1e-3)
+
+
+def test_settle_with_five_columns_fails(tmp_path, capsys):
+    t, drive, out = step_pair(1200 * NS, LOW, [(100 * NS, HIGH, 20 * NS), (700 * NS, LOW, 20 * NS)])
+    path = write_wrdata(tmp_path / "settle.dat", ["time", "v(drive)", "v(out)", "v(iref)", "v(en)"],
+                        [t, drive, out, out, out])
+    status, stdout, stderr = run_main(capsys, "settle", path)
+    assert status != 0 and stdout == ""
+    assert "5 columns" in stderr
+
+
+# SPEEDS
+
+@pytest.mark.parametrize("en, fast, boost, speed", [
+    (0, 0, 0, "off"), (0, 1, 0, "off"), (0, 1, 1, "off"), (0, 0, 1, "off"),
+    (1, 0, 0, "low"), (1, 0, 1, "low"), (1, 1, 0, "fast"), (1, 1, 1, "boost"),
+])
+def test_speed_of_the_pins(en, fast, boost, speed):
+    t = timeline(10 * NS)
+    pins = [np.full_like(t, EN_HIGH * level) for level in (fast, en, boost)]
+    assert measure.speed_at(t, *pins, EN_HIGH / 2, 5 * NS) == speed
+
+
 # FUNCTION
 
-def function_waveforms(fast_goes_low=True):
-    """en rises at 50 ns; fast steps at 100 (tau 10 ns, ends 2 mV high) and 700 (tau 12 ns);
-    fast goes low at 1300 with a 5 mV kick on out; low steps at 1400 (tau 40 ns, ends 1 mV low)
-    and 2000 (tau 50 ns); en falls at 2600 and out drifts; drive steps at 2700 and 3100 with en
-    low must be ignored."""
-    t = timeline(3500 * NS)
+FIRST_FAST = ((10, 2e-3), (12, 0.0))        # (tau ns, error V) of the rise, then of the fall
+SECOND_FAST = ((14, -3e-3), (8, 1e-3))
+
+
+def function_waveforms(first=FIRST_FAST, second=SECOND_FAST, boost_in_low=True, fast_goes_low=True):
+    """en rises at 50 ns; fast steps at 100 and 700 ns (first); boost from 1300 ns with steps at
+    1400 (tau 4 ns, ends 0.5 mV low) and 2000 ns (tau 6 ns, ends 0.3 mV high); fast from 2600 ns;
+    low from 2700 ns, boost high from 2800 to 3950 ns, low steps at 2900 (tau 40 ns, ends 1 mV low)
+    and 3500 ns (tau 35 ns); fast from 4000 ns with steps at 4100 and 4700 ns (second); en falls at
+    5300 ns and out drifts, so the drive steps at 5400 and 5800 ns must be ignored. Every change
+    of speed kicks out."""
+    t = timeline(6200 * NS)
     drive = ramps(t, LOW, [(100 * NS, HIGH), (700 * NS, LOW), (1400 * NS, HIGH), (2000 * NS, LOW),
-                           (2700 * NS, HIGH), (3100 * NS, LOW)])
-    en = ramps(t, 0.0, [(50 * NS, EN_HIGH), (2600 * NS, 0.0)])
-    fast = ramps(t, EN_HIGH, [(1300 * NS, 0.0)] if fast_goes_low else [])
+                           (2900 * NS, HIGH), (3500 * NS, LOW), (4100 * NS, HIGH), (4700 * NS, LOW),
+                           (5400 * NS, HIGH), (5800 * NS, LOW)])
+    en = ramps(t, 0.0, [(50 * NS, EN_HIGH), (5300 * NS, 0.0)])
+    fast = ramps(t, EN_HIGH, [(2700 * NS, 0.0), (4000 * NS, EN_HIGH)] if fast_goes_low else [])
+    boost = ramps(t, 0.0, [(1300 * NS, EN_HIGH), (2600 * NS, 0.0)]
+                  + ([(2800 * NS, EN_HIGH), (3950 * NS, 0.0)] if boost_in_low else []))
+    (rise_1, rise_error_1), (fall_1, fall_error_1) = first
+    (rise_2, rise_error_2), (fall_2, fall_error_2) = second
     out = single_pole(t, LOW, [
-        (100.5 * NS, HIGH + 2e-3, 10 * NS),
-        (700.5 * NS, LOW, 12 * NS),
-        (1300.5 * NS, LOW, 5 * NS, 5e-3),            # mode-change glitch: must end the 700 ns window
-        (1400.5 * NS, HIGH - 1e-3, 40 * NS),
-        (2000.5 * NS, LOW, 50 * NS),
-        (2600.5 * NS, HIGH, 10000 * NS),             # disabled drift: must end the 2000 ns window
+        (100.5 * NS, HIGH + rise_error_1, rise_1 * NS),
+        (700.5 * NS, LOW + fall_error_1, fall_1 * NS),
+        (1300.5 * NS, LOW, 5 * NS, 5e-3),
+        (1400.5 * NS, HIGH - 0.5e-3, 4 * NS),
+        (2000.5 * NS, LOW + 0.3e-3, 6 * NS),
+        (2600.5 * NS, LOW, 5 * NS, -3e-3),
+        (2700.5 * NS, LOW, 5 * NS, 2e-3),
+        (2800.5 * NS, LOW, 5 * NS, 1e-3),
+        (2900.5 * NS, HIGH - 1e-3, 40 * NS),
+        (3500.5 * NS, LOW, 35 * NS),
+        (4000.5 * NS, LOW, 5 * NS, 4e-3),
+        (4100.5 * NS, HIGH + rise_error_2, rise_2 * NS),
+        (4700.5 * NS, LOW + fall_error_2, fall_2 * NS),
+        (5300.5 * NS, HIGH, 10000 * NS),
     ])
-    return t, drive, out, fast, en
+    return t, drive, out, fast, en, boost
 
 
-def test_function_fast_and_low_modes():
-    figures = measure.function_figures(*function_waveforms())
-    assert list(figures) == ["settle_ns", "track_mv", "rise_ns", "fall_ns", "track_high_mv", "track_low_mv",
-                             "low_settle_ns", "low_track_mv", "low_rise_ns", "low_fall_ns",
-                             "low_track_high_mv", "low_track_low_mv"]
-    assert figures["rise_ns"] == pytest.approx(settle_ns(10, 0.502), rel=0.01)          # 62.2 ns
-    assert figures["fall_ns"] == figures["settle_ns"]
-    assert figures["track_high_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["track_low_mv"] == pytest.approx(0.0, abs=0.01)
-    assert figures["low_rise_ns"] == pytest.approx(settle_ns(40, 0.499), rel=0.01)      # 248.4 ns
-    assert figures["low_fall_ns"] == figures["low_settle_ns"]
+FUNCTION_NAMES = [prefix + name for prefix in ("", "low_", "boost_")
+                  for name in ("settle_ns", "track_mv", "rise_ns", "fall_ns", "track_high_mv", "track_low_mv")]
+
+
+@pytest.mark.parametrize("first, second", [(FIRST_FAST, SECOND_FAST), (SECOND_FAST, FIRST_FAST)],
+                         ids=["worse_rise_last", "worse_rise_first"])
+def test_function_fast_low_and_boost(first, second):
+    figures = measure.function_figures(*function_waveforms(first, second))
+    assert list(figures) == FUNCTION_NAMES
+    assert figures["rise_ns"] == pytest.approx(settle_ns(14, 0.497), rel=1e-3)         # 86.9 ns, not 62.2
+    assert figures["fall_ns"] == pytest.approx(settle_ns(12, 0.502), rel=1e-3)         # 74.6 ns, not 49.6
+    assert figures["settle_ns"] == figures["rise_ns"]
+    assert figures["track_high_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["track_low_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["track_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["low_rise_ns"] == pytest.approx(settle_ns(40, 0.499), rel=1e-3)     # 248.4 ns
+    assert figures["low_fall_ns"] == pytest.approx(settle_ns(35, 0.499), rel=1e-3)     # 217.4 ns
+    assert figures["low_settle_ns"] == figures["low_rise_ns"]
     assert figures["low_track_high_mv"] == pytest.approx(1.0, abs=0.01)
     assert figures["low_track_low_mv"] == pytest.approx(0.0, abs=0.01)
-    assert figures["settle_ns"] == pytest.approx(settle_ns(12, 0.502), rel=0.01)      # 74.6 ns
-    assert figures["track_mv"] == pytest.approx(2.0, abs=0.01)
-    assert figures["low_settle_ns"] == pytest.approx(settle_ns(50, 0.499), rel=0.01)  # 310.6 ns
-    assert figures["low_track_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["boost_rise_ns"] == pytest.approx(settle_ns(4, 0.4995), rel=1e-3)   # 24.8 ns
+    assert figures["boost_fall_ns"] == pytest.approx(settle_ns(6, 0.4992), rel=1e-3)   # 37.3 ns
+    assert figures["boost_settle_ns"] == figures["boost_fall_ns"]
+    assert figures["boost_track_high_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["boost_track_low_mv"] == pytest.approx(0.3, abs=0.01)
+    assert figures["boost_track_mv"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_boost_in_low_mode_leaves_the_steps_low():
+    t, drive, out, fast, en, boost = function_waveforms()
+    speeds = [(int(edge.time / NS), speed) for edge, _, speed in measure.speed_edges(t, drive, fast, en, boost)]
+    assert speeds == [(100, "fast"), (700, "fast"), (1400, "boost"), (2000, "boost"),
+                      (2900, "low"), (3500, "low"), (4100, "fast"), (4700, "fast")]
+    plain = measure.function_figures(*function_waveforms(boost_in_low=False))
+    assert measure.function_figures(t, drive, out, fast, en, boost) == pytest.approx(plain, rel=1e-3, abs=0.01)
+
+
+def test_boost_change_ends_a_window():
+    t, drive, out, fast, en, boost = function_waveforms()
+    windows = {int(edge.time / NS): end for edge, end, _ in measure.speed_edges(t, drive, fast, en, boost)}
+    assert windows[700] == pytest.approx(1300 * NS, abs=0.1 * NS)    # boost rises
+    assert windows[2000] == pytest.approx(2600 * NS, abs=0.1 * NS)   # boost falls
+    assert windows[3500] == pytest.approx(3950 * NS, abs=0.1 * NS)   # boost falls in low mode
+    assert windows[4700] == pytest.approx(5300 * NS, abs=0.1 * NS)   # en falls
 
 
 def test_function_through_a_written_file(tmp_path, capsys):
-    names = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)"]
-    path = write_wrdata(tmp_path / "function.dat", names, function_waveforms())
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS[:6], function_waveforms())
     status, stdout, stderr = run_main(capsys, "function", path)
     assert status == 0, stderr
     figures = figures_from(stdout)
-    assert figures["settle_ns"] == pytest.approx(74.6, rel=0.01)
+    assert list(figures) == FUNCTION_NAMES
+    assert figures["settle_ns"] == pytest.approx(86.9, rel=0.01)
+    assert figures["boost_settle_ns"] == pytest.approx(37.3, rel=0.01)
     assert figures["low_track_mv"] == pytest.approx(1.0, abs=0.01)
 
 
@@ -219,94 +365,236 @@ def test_function_without_low_mode_edges_fails():
         measure.function_figures(*function_waveforms(fast_goes_low=False))
 
 
+def test_function_without_boost_fails():
+    t, drive, out, fast, en, _ = function_waveforms()
+    with pytest.raises(MeasureError, match="no rising edge in boost mode"):
+        measure.function_figures(t, drive, out, fast, en, np.zeros_like(t))
+
+
 def test_function_counts_edges_only_while_enabled():
-    t, drive, out, fast, _ = function_waveforms()
+    t, drive, out, fast, _, boost = function_waveforms()
     with pytest.raises(MeasureError, match="en is never high"):
-        measure.function_figures(t, drive, out, fast, np.zeros_like(t))
-    # enabled all the time, the drifting edges at 2700 and 3100 ns now count and fail
+        measure.function_figures(t, drive, out, fast, np.zeros_like(t), boost)
+    # enabled all the time, the drifting edges at 5400 and 5800 ns now count and fail
     with pytest.raises(MeasureError):
-        measure.function_figures(t, drive, out, fast, np.full_like(t, EN_HIGH))
+        measure.function_figures(t, drive, out, fast, np.full_like(t, EN_HIGH), boost)
 
 
-def record_waveforms():
-    """en rises at 100 ns and out wakes with tau 30 ns; fast falls at 800 ns with a 4 mV dip on
-    out; fast rises at 1500 ns, the bias line moves 60 mV with tau 25 ns and out jumps 7 mV;
-    en falls at 2200 ns, out moves 3 mV and the supply drops from 70 uA to 1 uA."""
-    t = timeline(3000 * NS)
-    drive = np.full_like(t, LOW)
-    en = ramps(t, 0.0, [(100 * NS, EN_HIGH), (2200 * NS, 0.0)])
-    fast = ramps(t, EN_HIGH, [(800 * NS, 0.0), (1500 * NS, EN_HIGH)])
+# RECORD
+
+FAST_BIAS, BOOST_BIAS, LOW_BIAS = 0.75, 0.70, 0.89
+
+
+def record_waveforms(first_boost=40, second_boost=20, low_fast=30, jumps=(3e-3, -11e-3), in_low=(9e-3, 0.0)):
+    """en rises at 100 ns into fast and out wakes with tau 30 ns; fast to boost at 700 ns,
+    boost to fast at 1400, fast to low at 2100, boost rises in low at 2450, low to boost at
+    2800, boost to low at 3500, boost falls in low at 3850, low to fast at 4200 and fast to
+    boost at 4900 ns, each moving the bias line with its own time constant (ns) and kicking
+    out; power-down at 5600 ns at 0.1 V, the source moves to 0.6 V at 6000 ns, en rises at
+    6300 ns into boost and out wakes with tau 40 ns, power-down at 7000 ns at 0.6 V. The
+    supply drops from 70 uA to 1 uA at each power-down."""
+    t = timeline(7700 * NS)
+    drive = ramps(t, LOW, [(6000 * NS, HIGH)])
+    en = ramps(t, 0.0, [(100 * NS, EN_HIGH), (5600 * NS, 0.0), (6300 * NS, EN_HIGH), (7000 * NS, 0.0)])
+    fast = ramps(t, EN_HIGH, [(2100 * NS, 0.0), (2800 * NS, EN_HIGH), (3500 * NS, 0.0), (4200 * NS, EN_HIGH)])
+    boost = ramps(t, 0.0, [(700 * NS, EN_HIGH), (1400 * NS, 0.0), (2450 * NS, EN_HIGH), (3850 * NS, 0.0),
+                           (4900 * NS, EN_HIGH)])
     out = single_pole(t, 0.0, [
         (100.5 * NS, LOW, 30 * NS),
-        (800.5 * NS, LOW, 20 * NS, -4e-3),
-        (1500.5 * NS, LOW, 20 * NS, 7e-3),
-        (2200.5 * NS, LOW + 3e-3, 1 * NS),
+        (700.5 * NS, LOW, 5 * NS, 2e-3),
+        (1400.5 * NS, LOW, 5 * NS, 3e-3),
+        (2100.5 * NS, LOW, 5 * NS, -7e-3),
+        (2450.5 * NS, LOW, 5 * NS, in_low[0]),     # boost in low mode is no speed change
+        (2800.5 * NS, LOW, 5 * NS, 4e-3),
+        (3500.5 * NS, LOW, 5 * NS, 5e-3),
+        (3850.5 * NS, LOW, 5 * NS, in_low[1]),
+        (4200.5 * NS, LOW, 5 * NS, 6e-3),
+        (4900.5 * NS, LOW, 5 * NS, 1e-3),
+        (5600.5 * NS, LOW + jumps[0], 1 * NS),
+        (6300.5 * NS, HIGH, 40 * NS),
+        (7000.5 * NS, HIGH + jumps[1], 1 * NS),
     ])
-    bias = single_pole(t, 0.75, [(800.5 * NS, 0.83, 25 * NS), (1500.5 * NS, 0.77, 25 * NS)])
-    supply = np.where(t < 2200.5 * NS, 70e-6, 1e-6)
-    return t, drive, out, fast, en, bias, supply
+    bias = single_pole(t, FAST_BIAS, [
+        (700.5 * NS, BOOST_BIAS, first_boost * NS),
+        (1400.5 * NS, FAST_BIAS, 15 * NS),
+        (2100.5 * NS, LOW_BIAS, 10 * NS),
+        (2800.5 * NS, BOOST_BIAS, 45 * NS),
+        (3500.5 * NS, LOW_BIAS, 12 * NS),
+        (4200.5 * NS, FAST_BIAS, low_fast * NS),
+        (4900.5 * NS, BOOST_BIAS, second_boost * NS),
+    ])
+    supply = np.where((t > 100.5 * NS) & (t < 5600.5 * NS) | (t > 6300.5 * NS) & (t < 7000.5 * NS), 70e-6, 1e-6)
+    return t, drive, out, fast, en, boost, bias, supply
+
+
+RECORD_NAMES = ["wake_ns", "wake_peak_v", "recovery_ns", "glitch_mv", "ignored_mv", "pd_jump_mv", "idd_off_ua",
+                "recovery_low_fast_ns", "recovery_fast_low_ns", "recovery_fast_boost_ns",
+                "recovery_boost_fast_ns", "recovery_low_boost_ns", "recovery_boost_low_ns"]
+
+
+def recovery_ns(tau_ns, before, after):
+    return tau_ns * math.log(abs(after - before) / 1e-3)
 
 
 def test_record_figures_known_answers():
     figures = measure.record_figures(*record_waveforms())
-    assert list(figures) == ["wake_ns", "wake_peak_v", "recovery_ns", "glitch_mv", "pd_jump_mv",
-                             "idd_off_ua"]
-    assert figures["wake_ns"] == pytest.approx(0.5 + 30 * math.log(LOW / 1e-3), rel=0.01)       # 138.7 ns
-    assert figures["wake_peak_v"] == pytest.approx(LOW, abs=1e-6)  # no overshoot
-    assert figures["recovery_ns"] == pytest.approx(0.5 + 25 * math.log(0.06 / 1e-3), rel=0.01)  # 102.9 ns
-    assert figures["glitch_mv"] == pytest.approx(7.0, abs=0.05)
-    assert figures["pd_jump_mv"] == pytest.approx(3.0, abs=0.05)
+    assert list(figures) == RECORD_NAMES
+    assert figures["wake_ns"] == pytest.approx(40 * math.log((HIGH - LOW - 3e-3) / 1e-3), rel=1e-3)   # 247.7 ns
+    assert figures["wake_peak_v"] == pytest.approx(HIGH, abs=1e-6)
+    assert figures["recovery_fast_boost_ns"] == pytest.approx(recovery_ns(40, FAST_BIAS, BOOST_BIAS), rel=1e-3)
+    assert figures["recovery_boost_fast_ns"] == pytest.approx(recovery_ns(15, BOOST_BIAS, FAST_BIAS), rel=1e-3)
+    assert figures["recovery_fast_low_ns"] == pytest.approx(recovery_ns(10, FAST_BIAS, LOW_BIAS), rel=1e-3)
+    assert figures["recovery_low_boost_ns"] == pytest.approx(recovery_ns(45, LOW_BIAS, BOOST_BIAS), rel=1e-3)
+    assert figures["recovery_boost_low_ns"] == pytest.approx(recovery_ns(12, BOOST_BIAS, LOW_BIAS), rel=1e-3)
+    assert figures["recovery_low_fast_ns"] == pytest.approx(recovery_ns(30, LOW_BIAS, FAST_BIAS), rel=1e-3)
+    assert figures["recovery_ns"] == figures["recovery_low_boost_ns"]                  # 236.1 ns
+    assert figures["glitch_mv"] == pytest.approx(7.0, abs=0.01)
+    assert figures["ignored_mv"] == pytest.approx(9.0, abs=0.01)
+    assert figures["pd_jump_mv"] == pytest.approx(11.0, abs=0.01)
     assert figures["idd_off_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
-def two_power_downs(first_jump, second_jump):
-    """Two enables: power-down at 0.1 V (2200 ns), the source moves to 0.6 V, en rises
-    again at 3000 ns, out overshoots to 0.9 V, and power-down at 0.6 V (3800 ns)."""
-    t = timeline(4500 * NS)
-    drive = ramps(t, LOW, [(2600 * NS, HIGH)])
-    en = ramps(t, 0.0, [(100 * NS, EN_HIGH), (2200 * NS, 0.0), (3000 * NS, EN_HIGH), (3800 * NS, 0.0)])
-    fast = ramps(t, EN_HIGH, [(800 * NS, 0.0), (1500 * NS, EN_HIGH)])
-    out = single_pole(t, 0.0, [
-        (100.5 * NS, LOW, 30 * NS),
-        (2200.5 * NS, LOW + first_jump, 1 * NS),
-        (3000.5 * NS, 0.9, 5 * NS),
-        (3100 * NS, HIGH, 40 * NS),
-        (3800.5 * NS, HIGH + second_jump, 1 * NS),
-    ])
-    bias = single_pole(t, 0.75, [(800.5 * NS, 0.83, 25 * NS), (1500.5 * NS, 0.77, 25 * NS)])
-    supply = np.where(t < 2200.5 * NS, 70e-6, 1e-6)
-    return t, drive, out, fast, en, bias, supply
+@pytest.mark.parametrize("in_low", [(4e-3, -6e-3), (-6e-3, 4e-3)], ids=["larger_last", "larger_first"])
+def test_ignored_boost_takes_the_larger_move_in_both_orders(in_low):
+    figures = measure.record_figures(*record_waveforms(in_low=in_low))
+    assert figures["ignored_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures["glitch_mv"] == pytest.approx(7.0, abs=0.01)
 
 
-@pytest.mark.parametrize("first_jump, second_jump", [(3e-3, -11e-3), (-11e-3, 3e-3)])
-def test_record_takes_the_worse_power_down(first_jump, second_jump):
-    figures = measure.record_figures(*two_power_downs(first_jump, second_jump))
-    assert figures["pd_jump_mv"] == pytest.approx(11.0, abs=0.05)
-    assert figures["wake_peak_v"] == pytest.approx(0.9, abs=0.01)
-    assert figures["idd_off_ua"] == pytest.approx(1.0, rel=1e-6)
+def test_record_without_boost_in_low_mode_fails():
+    # every change of speed, each taken by one pin, so boost never moves in low mode
+    t, drive, out, _, en, _, bias, supply = record_waveforms()
+    fast = ramps(t, EN_HIGH, [(1400 * NS, 0.0), (2100 * NS, EN_HIGH), (3500 * NS, 0.0), (4200 * NS, EN_HIGH)])
+    boost = ramps(t, 0.0, [(700 * NS, EN_HIGH), (2800 * NS, 0.0), (4900 * NS, EN_HIGH)])
+    with pytest.raises(MeasureError, match="boost in low mode"):
+        measure.record_figures(t, drive, out, fast, en, boost, np.full_like(t, FAST_BIAS), supply)
+
+
+@pytest.mark.parametrize("first_boost, second_boost", [(50, 20), (20, 50)], ids=["slower_first", "slower_last"])
+def test_record_takes_the_slower_of_two_like_changes(first_boost, second_boost):
+    figures = measure.record_figures(*record_waveforms(first_boost, second_boost))
+    assert figures["recovery_fast_boost_ns"] == pytest.approx(recovery_ns(50, FAST_BIAS, BOOST_BIAS), rel=1e-3)
+
+
+@pytest.mark.parametrize("first_boost, second_boost, low_fast", [(70, 20, 30), (40, 70, 30), (40, 20, 50)],
+                         ids=["slowest_first", "slowest_last", "slowest_low_to_fast"])
+def test_recovery_is_the_slowest_change(first_boost, second_boost, low_fast):
+    figures = measure.record_figures(*record_waveforms(first_boost, second_boost, low_fast))
+    slowest = max(recovery_ns(first_boost, FAST_BIAS, BOOST_BIAS), recovery_ns(second_boost, FAST_BIAS, BOOST_BIAS),
+                  recovery_ns(low_fast, LOW_BIAS, FAST_BIAS))
+    assert slowest > recovery_ns(45, LOW_BIAS, BOOST_BIAS)
+    assert figures["recovery_ns"] == pytest.approx(slowest, rel=1e-3)
+
+
+@pytest.mark.parametrize("jumps", [(3e-3, -11e-3), (-11e-3, 3e-3)], ids=["worse_last", "worse_first"])
+def test_record_takes_the_worse_power_down(jumps):
+    figures = measure.record_figures(*record_waveforms(jumps=jumps))
+    assert figures["pd_jump_mv"] == pytest.approx(11.0, abs=0.01)
+
+
+def test_speed_changes_skip_boost_in_low_mode():
+    t, _, _, fast, en, boost, _, _ = record_waveforms()
+    moves = [(int(move.edge.time / NS), move.before, move.after)
+             for move in measure.speed_changes(t, fast, en, boost, EN_HIGH / 2)]
+    assert moves == [(700, "fast", "boost"), (1400, "boost", "fast"), (2100, "fast", "low"),
+                     (2800, "low", "boost"), (3500, "boost", "low"), (4200, "low", "fast"),
+                     (4900, "fast", "boost")]
 
 
 def test_record_through_a_written_file(tmp_path, capsys):
-    names = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)", "v(iref)", "supply"]
-    path = write_wrdata(tmp_path / "function.dat", names, record_waveforms())
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS, record_waveforms())
     status, stdout, stderr = run_main(capsys, "record", path)
     assert status == 0, stderr
-    assert figures_from(stdout)["glitch_mv"] == pytest.approx(7.0, abs=0.05)
+    figures = figures_from(stdout)
+    assert list(figures) == RECORD_NAMES
+    assert figures["glitch_mv"] == pytest.approx(7.0, abs=0.01)
 
 
-def test_record_needs_every_event():
-    t, drive, out, fast, en, bias, supply = record_waveforms()
-    with pytest.raises(MeasureError, match="low to fast"):
-        measure.record_figures(t, drive, out, np.full_like(t, EN_HIGH), en, bias, supply)
+def without_change(name):
+    """The record waveforms with the pins of one change of speed replaced."""
+    t, drive, out, fast, en, boost, bias, supply = record_waveforms()
+    if name == "low_fast":        # fast stays low after 3500 ns, boost at 4900 ns is then ignored
+        fast = ramps(t, EN_HIGH, [(2100 * NS, 0.0), (2800 * NS, EN_HIGH), (3500 * NS, 0.0)])
+    elif name == "low_boost":     # boost stays low in low mode, so 2800 ns is low to fast
+        boost = ramps(t, 0.0, [(700 * NS, EN_HIGH), (1400 * NS, 0.0), (4900 * NS, EN_HIGH)])
+    elif name == "fast_boost":    # no boost at all
+        boost = np.zeros_like(t)
+    return t, drive, out, fast, en, boost, bias, supply
+
+
+@pytest.mark.parametrize("name, message", [("low_fast", "low to fast"), ("low_boost", "low to boost"),
+                                           ("fast_boost", "fast to boost")])
+def test_record_needs_every_change_of_speed(name, message):
+    with pytest.raises(MeasureError, match=f"no change from {message} mode"):
+        measure.record_figures(*without_change(name))
+
+
+def test_record_needs_both_edges_of_en():
+    t, drive, out, fast, en, boost, bias, supply = record_waveforms()
     with pytest.raises(MeasureError, match="falling edge of en"):
-        measure.record_figures(t, drive, out, fast, ramps(t, 0.0, [(100 * NS, EN_HIGH)]), bias, supply)
+        measure.record_figures(t, drive, out, fast, ramps(t, 0.0, [(100 * NS, EN_HIGH)]), boost, bias, supply)
+    with pytest.raises(MeasureError, match="rising edge of en"):
+        measure.record_figures(t, drive, out, fast, np.full_like(t, EN_HIGH), boost, bias, supply)
 
 
-def test_record_needs_seven_columns(tmp_path, capsys):
-    names = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)"]
-    path = write_wrdata(tmp_path / "function.dat", names, record_waveforms()[:5])
+def test_record_fails_when_the_bias_line_does_not_recover():
+    t, drive, out, fast, en, boost, bias, supply = record_waveforms()
+    bias = bias + 2e-3 * np.sin(2 * np.pi * t / (100 * NS)) * (t > 2800 * NS) * (t < 3500 * NS)
+    with pytest.raises(MeasureError, match="does not settle"):
+        measure.record_figures(t, drive, out, fast, en, boost, bias, supply)
+
+
+# FUNCTION FILES
+
+OLD_LAYOUT = ["time", "v(drive)", "v(out)", "v(fast)", "v(en)", "v(iref)", "supply"]
+
+
+@pytest.mark.parametrize("kind", ["function", "record"])
+def test_the_old_column_layout_fails(tmp_path, capsys, kind):
+    t, drive, out, fast, en, boost, bias, supply = record_waveforms()
+    path = write_wrdata(tmp_path / "function.dat", OLD_LAYOUT, [t, drive, out, fast, en, bias, supply])
+    status, stdout, stderr = run_main(capsys, kind, path)
+    assert status != 0 and stdout == ""
+    assert "v(iref)" in stderr
+
+
+@pytest.mark.parametrize("kind", ["function", "record"])
+def test_a_function_file_needs_its_header(tmp_path, capsys, kind):
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS, record_waveforms())
+    path.write_text(path.read_text().split("\n", 1)[1])
+    status, stdout, stderr = run_main(capsys, kind, path)
+    assert status != 0 and stdout == ""
+    assert "header" in stderr
+
+
+def test_a_header_that_does_not_fit_the_columns_fails(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS, record_waveforms())
+    lines = path.read_text().split("\n", 1)
+    path.write_text(lines[0] + " v(extra)\n" + lines[1])
     status, stdout, _ = run_main(capsys, "record", path)
     assert status != 0 and stdout == ""
+
+
+def test_record_needs_eight_columns(tmp_path, capsys):
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS[:6], record_waveforms()[:6])
+    status, stdout, _ = run_main(capsys, "record", path)
+    assert status != 0 and stdout == ""
+
+
+def test_a_truncated_function_file_fails(tmp_path, capsys):
+    columns = [column[:int(3200 * NS / DT)] for column in function_waveforms()]
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS[:6], columns)
+    status, stdout, stderr = run_main(capsys, "function", path)
+    assert status != 0 and stdout == ""
+    assert "no falling edge in low mode" in stderr
+
+
+def test_a_truncated_record_fails(tmp_path, capsys):
+    columns = [column[:int(5000 * NS / DT)] for column in record_waveforms()]
+    path = write_wrdata(tmp_path / "function.dat", FUNCTION_COLUMNS, columns)
+    status, stdout, stderr = run_main(capsys, "record", path)
+    assert status != 0 and stdout == ""
+    assert "no falling edge of en" in stderr
 
 
 # PSRR
@@ -380,7 +668,10 @@ def test_bad_file_prints_no_figure(tmp_path, capsys, name):
 
 
 @pytest.mark.parametrize("argv", [["settle", "missing.dat"], ["settle"], ["nonsense", "x.dat"],
-                                  ["psrr", "tests/cases/measure_rc_tran.dat"]])
+                                  ["psrr", "tests/cases/measure_rc_tran.dat"],
+                                  ["settle", "tests/cases/measure_rc_tran.dat", "--prefix"],
+                                  ["settle", "tests/cases/measure_rc_tran.dat", "--prefix", "1x_"],
+                                  ["settle", "tests/cases/measure_rc_tran.dat", "--prefix", "a b"]])
 def test_bad_arguments_print_no_figure(tmp_path, capsys, argv):
     argv = [str(tmp_path / word) if word == "missing.dat" else word for word in argv]
     status, stdout, stderr = run_main(capsys, *argv)
@@ -431,3 +722,25 @@ def test_command_line_module_on_real_file():
     assert result.returncode == 0, result.stderr
     assert list(figures_from(result.stdout)) == ["at_10k_db", "at_1m_db"]
     assert result.stderr == ""
+
+
+# the first 40 rows that the function and settle benches wrote at tt
+
+def test_real_function_file_head_has_the_layout_but_too_little_run(capsys):
+    path = CASES / "measure_function_head.dat"
+    names, table = measure.read_table(path)
+    assert names == list(FUNCTION_COLUMNS)
+    assert table.shape == (40, 8)
+    for kind in ("function", "record"):
+        status, stdout, stderr = run_main(capsys, kind, path)
+        assert status != 0 and stdout == ""
+        assert "en is never high" in stderr
+
+
+def test_real_settle_file_head_with_the_bias_line(capsys):
+    path = CASES / "measure_settle_boost_head.dat"
+    names, _ = measure.read_table(path)
+    assert names == ["time", "v(drive)", "v(out)", "v(iref)"]
+    status, stdout, stderr = run_main(capsys, "settle", path, "--prefix", "boost_")
+    assert status != 0 and stdout == ""
+    assert "drive has no edge" in stderr

@@ -110,11 +110,29 @@ def test_res_high_po_by_hand():
 
 def test_built_rz_and_cc():
     rz = size.built_rz()
-    # fast: XRF + (0.293 kohm // XRL) = 6876.25 + 290.69; low: XRF + XRL
-    assert rz["fast"] == pytest.approx(7166.94, abs=0.05)
-    assert rz["low"] == pytest.approx(43657.49, abs=0.05)
+    # w = 0.69 at 27 C: weff = 0.689 um, head = 345.8312 / 0.8448 = 409.365 ohm
+    #   XRF, l = 5: body = 325 x 5.247 / 0.689 = 2474.997 ohm x 0.998469 -> 2471.208 ohm
+    #   XRB, l = 6: body = 325 x 6.247 / 0.689 = 2946.698 ohm x 0.998469 -> 2942.186 ohm
+    assert rz["rf"] == pytest.approx(2880.573, abs=0.01)
+    assert rz["rb"] == pytest.approx(3351.551, abs=0.01)
+    # fast: XRF + XRB + (0.293 kohm // XRL) = 2880.57 + 3351.55 + 290.69
+    assert rz["fast"] == pytest.approx(6522.81, abs=0.05)
+    # boost: XRB under three switches in series, 879 ohm // 3351.55 = 696.37
+    assert rz["boost"] == pytest.approx(2880.57 + 696.37 + 290.69, abs=0.05)
+    assert rz["low"] == pytest.approx(2880.57 + 3351.55 + 36781.24, abs=0.05)
     # cap_mim_m3_1 22.4 x 22.4 um: 2 fF/um2 x 22.55 x 22.55 um
     assert size.mim_cap(22.4, 22.4) == pytest.approx(1.017005e-12, rel=1e-6)
+
+
+def test_boost_rz_follows_the_crossover():
+    # fu 1.6 times fast: Rz 1.6 times smaller, not half
+    assert size.boost_rz(7.2e3, 14e6, 22.4e6) == pytest.approx(4.5e3)
+    assert size.boost_rz(7.2e3, 14e6, 28e6) == pytest.approx(3.6e3)
+
+
+def test_cascoded_load():
+    # gm ro of 50 divides the load's conductance by 51
+    assert size.cascoded(10e-6, {"gm": 1e-3, "gds": 20e-6}) == pytest.approx(10e-6 / 51)
 
 
 # SIZES AGAINST THE NETLISTS
@@ -139,7 +157,8 @@ def netlist_instances():
 
 def test_netlists_hold_the_design():
     built = netlist_instances()
-    for name in ("XM1", "XM2", "XM3", "XM4", "XMT", "XM6", "XM7", "XMD", "XMB"):
+    for name in ("XM1", "XM2", "XM3", "XM4", "XMT", "XM6", "XM7", "XM8", "XMD", "XMS", "XMB",
+                 "XRF", "XRB", "XRL", "XRC"):
         assert name in built
     assert size.netlist_sizes(size.parts(size.procedure())) == built
 

@@ -309,9 +309,15 @@ def results_table(rows):
 TIMING = (
     ("wake_ns", "ns", "en rising to out within 1 mV of its final value"),
     ("wake_peak_v", "V", "highest out while it wakes"),
-    ("recovery_ns", "ns", "low to fast mode, vbp within 1 mV of its final value"),
-    ("glitch_mv", "mV", "largest move of out at a mode change"),
-    ("pd_jump_mv", "mV", "largest move of the held out at power-down"),
+    ("recovery_low_fast_ns", "ns", "low to fast, vbp within 1 mV of its final value"),
+    ("recovery_fast_low_ns", "ns", "fast to low, the same"),
+    ("recovery_fast_boost_ns", "ns", "fast to boost, the same"),
+    ("recovery_boost_fast_ns", "ns", "boost to fast, the same"),
+    ("recovery_low_boost_ns", "ns", "low to boost, the same"),
+    ("recovery_boost_low_ns", "ns", "boost to low, the same"),
+    ("recovery_ns", "ns", "the longest of the six, the wait before a step after any change"),
+    ("glitch_mv", "mV", "largest move of out at a change of speed"),
+    ("pd_jump_mv", "mV", "largest move of the held out over every power-down"),
     ("idd_off_ua", "uA", "supply current powered down, the 1 uA reference included"),
 )
 

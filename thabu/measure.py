@@ -5,12 +5,18 @@ from collections import namedtuple
 import numpy as np
 
 BAND = 1e-3                 # settling band, V
+FINE_BAND = 0.25e-3         # half an LSB of a 12-bit converter on 1.8 V
 UNSETTLED_FRACTION = 0.9    # settling later than this fraction of the window fails
 LEVEL_TOLERANCE = 0.01      # fraction of a signal's swing still counted as "at a level"
 RANGE_TOLERANCE = 1e-6      # relative slack on the frequency range (printed digits)
 PSRR_FREQUENCIES = (("at_10k_db", 1e4), ("at_1m_db", 1e6))
 
-USAGE = "usage: python3 -m thabu.measure {settle|function|record|psrr} FILE [--band-mv MV]"
+USAGE = "usage: python3 -m thabu.measure {settle|function|record|psrr} FILE [--prefix P] [--band-mv MV]"
+
+FUNCTION_COLUMNS = ("time", "v(drive)", "v(out)", "v(fast)", "v(en)", "v(boost)", "v(iref)", "supply")
+SPEEDS = (("", "fast"), ("low_", "low"), ("boost_", "boost"))
+SPEED_CHANGES = (("low", "fast"), ("fast", "low"), ("fast", "boost"),
+                 ("boost", "fast"), ("low", "boost"), ("boost", "low"))
 
 
 class MeasureError(Exception):
@@ -20,6 +26,10 @@ class MeasureError(Exception):
 Edge = namedtuple("Edge", "time rising start")
 Edge.__doc__ = """A threshold crossing: interpolated crossing time, direction, and the
 time of the last sample before it at which the signal still sat at its old level."""
+
+SpeedChange = namedtuple("SpeedChange", "edge before after")
+SpeedChange.__doc__ = """A change of speed with en high: the Edge of the fast or boost pin that
+makes it, and the speeds before and after ('low', 'fast' or 'boost')."""
 
 Step = namedtuple("Step", "edge end settling track")
 Step.__doc__ = """One measured edge: its Edge, window end (s), settling time (s) and
@@ -84,6 +94,23 @@ def read_columns(path, count):
     if table.shape[1] < count:
         raise MeasureError(f"{path}: {table.shape[1]} columns, {count} needed")
     return [table[:, column].copy() for column in range(count)]
+
+
+def read_named_columns(path, expected):
+    """The columns of a wrdata file whose header must begin with the names ``expected``.
+
+    The names are checked because a function.dat of an earlier layout has enough
+    columns, with other signals in some of them.
+    """
+    names, table = read_table(path)
+    if names is None:
+        raise MeasureError(f"{path}: no header of vector names; write with 'set wr_vecnames'")
+    if len(names) != table.shape[1]:
+        raise MeasureError(f"{path}: {len(names)} names in the header for {table.shape[1]} columns")
+    found = [name.lower() for name in names[:len(expected)]]
+    if found != list(expected):
+        raise MeasureError(f"{path}: columns {' '.join(names)}, where {' '.join(expected)} are needed")
+    return [table[:, column].copy() for column in range(len(expected))]
 
 
 # EDGES
@@ -188,39 +215,121 @@ def worst(steps, rising, what, label):
     return max(chosen)
 
 
-def settle_figures(time, drive, out, band=BAND):
-    """{'rise_ns', 'fall_ns'}: worst settling time over rising and falling edges of drive."""
-    drive_edges = edges(time, drive)
-    if not drive_edges:
-        raise MeasureError("drive has no edge")
-    steps = [measure_step(time, drive, out, edge, window_end(edge, drive_edges, time[-1]), band)
-             for edge in drive_edges]
+def worst_settling(time, drive, out, windows, band, suffix=""):
+    """{'rise' + suffix + '_ns', 'fall' + suffix + '_ns'} over (edge, window end) pairs."""
+    steps = [measure_step(time, drive, out, edge, end, band) for edge, end in windows]
     return {
-        "rise_ns": worst(steps, True, "settling", "in drive") * 1e9,
-        "fall_ns": worst(steps, False, "settling", "in drive") * 1e9,
+        f"rise{suffix}_ns": worst(steps, True, "settling", "in drive") * 1e9,
+        f"fall{suffix}_ns": worst(steps, False, "settling", "in drive") * 1e9,
     }
 
 
-def function_figures(time, drive, out, fast, en, band=BAND):
-    """Worst settling (ns) and tracking (mV) in fast and in low mode.
+def drive_windows(time, drive):
+    """Every edge of drive with the end of its window, which is the next edge."""
+    drive_edges = edges(time, drive)
+    if not drive_edges:
+        raise MeasureError("drive has no edge")
+    return [(edge, window_end(edge, drive_edges, time[-1])) for edge in drive_edges]
 
-    Only edges of drive at which en is above half of en's maximum count; an
-    edge is fast-mode where fast is above that same level at the edge time.
-    Windows end at the next change of drive, fast or en.
-    """
-    en = np.asarray(en, dtype=float)
-    level = float(en.max()) / 2
+
+def settle_figures(time, drive, out, band=BAND):
+    """{'rise_ns', 'fall_ns'}: worst settling time over rising and falling edges of drive."""
+    return worst_settling(time, drive, out, drive_windows(time, drive), band)
+
+
+def largest_excursion(time, signal, t_from, t_to, reference):
+    """The largest |signal - reference| over [t_from, t_to]."""
+    time = np.asarray(time, dtype=float)
+    inside = (time >= t_from) & (time <= t_to)
+    values = np.concatenate((np.asarray(signal, dtype=float)[inside],
+                             [value_at(time, signal, t_from), value_at(time, signal, t_to)]))
+    return float(np.max(np.abs(values - reference)))
+
+
+def bias_kick(time, bias, windows):
+    """The largest move of the bias line over each window from its value just before
+    the edge, worst over the windows (V)."""
+    return max(largest_excursion(time, bias, edge.start, end, value_at(time, bias, edge.start))
+               for edge, end in windows)
+
+
+def settle_bench_figures(time, drive, out, bias=None, band=BAND, fine_band=FINE_BAND):
+    """The settle bench: worst rise and fall to ``band`` and to ``fine_band`` (ns),
+    and kick_mv when the bias line is given."""
+    windows = drive_windows(time, drive)
+    figures = worst_settling(time, drive, out, windows, band)
+    figures.update(worst_settling(time, drive, out, windows, fine_band, "_fine"))
+    if bias is not None:
+        figures["kick_mv"] = bias_kick(time, bias, windows) * 1e3
+    return figures
+
+
+# SPEEDS
+
+def logic_level(en):
+    """Half of en's highest value, the threshold of every pin."""
+    level = float(np.max(en)) / 2
     if not level > 0:
         raise MeasureError("en is never high")
-    drive_edges = edges(time, drive)
-    changes = drive_edges + crossings(time, fast, level) + crossings(time, en, level)
-    enabled = [edge for edge in drive_edges if value_at(time, en, edge.time) > level]
-    fast_steps, low_steps = [], []
-    for edge in enabled:
-        step = measure_step(time, drive, out, edge, window_end(edge, changes, time[-1]), band)
-        (fast_steps if value_at(time, fast, edge.time) > level else low_steps).append(step)
+    return level
+
+
+def speed_at(time, fast, en, boost, level, t):
+    """The speed the pins select at instant t: 'off', 'low', 'fast' or 'boost'."""
+    if value_at(time, en, t) <= level:
+        return "off"
+    if value_at(time, fast, t) <= level:
+        return "low"
+    return "boost" if value_at(time, boost, t) > level else "fast"
+
+
+def pin_changes(time, drive, fast, en, boost, level):
+    """Every edge of drive and every crossing of fast, en and boost, the ends of the windows."""
+    return (edges(time, drive) + crossings(time, fast, level) + crossings(time, en, level)
+            + crossings(time, boost, level))
+
+
+def speed_edges(time, drive, fast, en, boost):
+    """(edge, window end, speed) for every edge of drive with en high."""
+    level = logic_level(en)
+    changes = pin_changes(time, drive, fast, en, boost, level)
+    found = []
+    for edge in edges(time, drive):
+        speed = speed_at(time, fast, en, boost, level, edge.time)
+        if speed != "off":
+            found.append((edge, window_end(edge, changes, time[-1]), speed))
+    return found
+
+
+def speed_changes(time, fast, en, boost, level):
+    """Every SpeedChange, in time order. A change of boost in low mode is none."""
+    found = []
+    for edge in crossings(time, fast, level):
+        if value_at(time, en, edge.time) <= level:
+            continue
+        upper = "boost" if value_at(time, boost, edge.time) > level else "fast"
+        found.append(SpeedChange(edge, "low", upper) if edge.rising else SpeedChange(edge, upper, "low"))
+    for edge in crossings(time, boost, level):
+        if value_at(time, en, edge.time) <= level or value_at(time, fast, edge.time) <= level:
+            continue
+        found.append(SpeedChange(edge, "fast", "boost") if edge.rising else SpeedChange(edge, "boost", "fast"))
+    return sorted(found, key=lambda change: change.edge.time)
+
+
+# FUNCTION BENCH
+
+def function_figures(time, drive, out, fast, en, boost, band=BAND):
+    """Worst settling (ns) and tracking (mV) in fast, low and boost mode.
+
+    Only edges of drive with en high count, each in the speed the pins select at
+    the edge. Windows end at the next change of drive, fast, boost or en.
+    """
+    grouped = {speed: [] for _, speed in SPEEDS}
+    for edge, end, speed in speed_edges(time, drive, fast, en, boost):
+        grouped[speed].append(measure_step(time, drive, out, edge, end, band))
     figures = {}
-    for prefix, steps, label in (("", fast_steps, "in fast mode"), ("low_", low_steps, "in low mode")):
+    for prefix, speed in SPEEDS:
+        steps, label = grouped[speed], f"in {speed} mode"
         rise = worst(steps, True, "settling", label) * 1e9
         fall = worst(steps, False, "settling", label) * 1e9
         track_high = worst(steps, True, "track", label) * 1e3
@@ -234,41 +343,28 @@ def function_figures(time, drive, out, fast, en, band=BAND):
     return figures
 
 
-def largest_excursion(time, signal, t_from, t_to, reference):
-    """The largest |signal - reference| over [t_from, t_to]."""
-    time = np.asarray(time, dtype=float)
-    inside = (time >= t_from) & (time <= t_to)
-    values = np.concatenate((np.asarray(signal, dtype=float)[inside],
-                             [value_at(time, signal, t_from), value_at(time, signal, t_to)]))
-    return float(np.max(np.abs(values - reference)))
-
-
-def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
-    """Wake-up, mode-change and power-down figures of the function bench.
+def record_figures(time, drive, out, fast, en, boost, bias, supply, band=BAND):
+    """Wake-up, speed-change and power-down figures of the function bench.
 
     wake_ns: out settles after en rises. wake_peak_v: highest out while it does.
-    recovery_ns: the bias line settles after fast rises with en high. glitch_mv:
-    largest move of out after any change of fast with en high. pd_jump_mv:
-    largest move of out once en starts to fall, over every power-down.
-    idd_off_ua: mean supply current over the second half of the power-down
-    window that follows the last fall of en.
+    recovery_ns: the bias line settles after a speed change, the longest over
+    every change, and recovery_BEFORE_AFTER_ns the longest of each kind, all six
+    of which the run must hold. glitch_mv: largest move of out after any speed
+    change. ignored_mv: largest move of out after a change of boost in low mode,
+    which the speed ignores. pd_jump_mv: largest move of out once en starts to fall, over every
+    power-down. idd_off_ua: mean supply current over the second half of the
+    power-down window that follows the last fall of en.
     """
     time = np.asarray(time, dtype=float)
-    en = np.asarray(en, dtype=float)
-    level = float(en.max()) / 2
-    if not level > 0:
-        raise MeasureError("en is never high")
+    level = logic_level(en)
     en_edges = crossings(time, en, level)
-    all_fast_edges = crossings(time, fast, level)
-    fast_edges = [edge for edge in all_fast_edges if value_at(time, en, edge.time) > level]
-    changes = edges(time, drive) + all_fast_edges + en_edges
+    changes = pin_changes(time, drive, fast, en, boost, level)
     wakes = [edge for edge in en_edges if edge.rising]
     downs = [edge for edge in en_edges if not edge.rising]
-    recoveries = [edge for edge in fast_edges if edge.rising]
-    for found, label in ((wakes, "rising edge of en"), (downs, "falling edge of en"),
-                         (recoveries, "change from low to fast mode with en high")):
+    for found, label in ((wakes, "rising edge of en"), (downs, "falling edge of en")):
         if not found:
             raise MeasureError(f"no {label}")
+    speed_moves = speed_changes(time, fast, en, boost, level)
 
     def end(edge):
         return window_end(edge, changes, time[-1])
@@ -280,6 +376,9 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
         inside = (time >= edge.time) & (time <= end(edge))
         return float(np.max(np.asarray(out, dtype=float)[inside], initial=value_at(time, out, edge.time)))
 
+    def recovery(edge):
+        return settling_time(time, bias, edge.time, end(edge), band) * 1e9
+
     def idle_current(edge):
         t_end = end(edge)
         t_from = (edge.time + t_end) / 2
@@ -289,13 +388,26 @@ def record_figures(time, drive, out, fast, en, bias, supply, band=BAND):
         span = time[inside]
         return float(np.trapezoid(np.asarray(supply)[inside], span) / (span[-1] - span[0]))
 
+    recoveries = {}
+    for before, after in SPEED_CHANGES:
+        times = [recovery(move.edge) for move in speed_moves if (move.before, move.after) == (before, after)]
+        if not times:
+            raise MeasureError(f"no change from {before} to {after} mode with en high")
+        recoveries[f"recovery_{before}_{after}_ns"] = max(times)
+    ignored = [edge for edge in crossings(time, boost, level)
+               if speed_at(time, fast, en, boost, level, edge.time) == "low"]
+    if not ignored:
+        raise MeasureError("no change of boost in low mode with en high")
+
     return {
         "wake_ns": max(settling_time(time, out, edge.time, end(edge), band) for edge in wakes) * 1e9,
         "wake_peak_v": max(peak(edge) for edge in wakes),
-        "recovery_ns": max(settling_time(time, bias, edge.time, end(edge), band) for edge in recoveries) * 1e9,
-        "glitch_mv": max(jump(edge) for edge in fast_edges) * 1e3,
+        "recovery_ns": max(recoveries.values()),
+        "glitch_mv": max(jump(move.edge) for move in speed_moves) * 1e3,
+        "ignored_mv": max(jump(edge) for edge in ignored) * 1e3,
         "pd_jump_mv": max(jump(edge) for edge in downs) * 1e3,
         "idd_off_ua": idle_current(downs[-1]) * 1e6,
+        **recoveries,
     }
 
 
@@ -326,11 +438,32 @@ def psrr_figures(freq, re, im):
 
 # COMMAND LINE
 
+def settle_file(path, band):
+    _, table = read_table(path)
+    if table.shape[1] not in (3, 4):
+        raise MeasureError(f"{path}: {table.shape[1]} columns, where settle reads time, drive, out "
+                           "and the bias line if it is there")
+    time, drive, out, *bias = (table[:, column].copy() for column in range(table.shape[1]))
+    return settle_bench_figures(time, drive, out, bias[0] if bias else None, band=band)
+
+
+def function_file(path, band):
+    return function_figures(*read_named_columns(path, FUNCTION_COLUMNS[:6]), band=band)
+
+
+def record_file(path, band):
+    return record_figures(*read_named_columns(path, FUNCTION_COLUMNS), band=band)
+
+
+def psrr_file(path, band):
+    return psrr_figures(*read_columns(path, 3))
+
+
 KINDS = {
-    "settle": (3, settle_figures),
-    "function": (5, function_figures),
-    "psrr": (3, psrr_figures),
-    "record": (7, record_figures),
+    "settle": settle_file,
+    "function": function_file,
+    "psrr": psrr_file,
+    "record": record_file,
 }
 
 
@@ -338,11 +471,7 @@ def figures_from_file(kind, path, band=BAND):
     """The figures of KIND measured from a wrdata file, as an ordered dict."""
     if kind not in KINDS:
         raise MeasureError(f"unknown kind {kind!r}; {USAGE}")
-    count, compute = KINDS[kind]
-    columns = read_columns(path, count)
-    if kind == "psrr":
-        return compute(*columns)
-    return compute(*columns, band=band)
+    return KINDS[kind](path, band)
 
 
 def format_number(value):
@@ -350,31 +479,47 @@ def format_number(value):
     return np.format_float_positional(value, precision=6, unique=False, fractional=False, trim="0")
 
 
+def _option(words, option):
+    """The word after ``option``, removed from words with it, or None if it is not there."""
+    if option not in words:
+        return None
+    at = words.index(option)
+    if at + 1 >= len(words):
+        raise MeasureError(f"{option} needs a value; {USAGE}")
+    value = words[at + 1]
+    del words[at:at + 2]
+    return value
+
+
 def _parse_arguments(argv):
-    """(kind, path, band) from the command-line words."""
+    """(kind, path, band, prefix) from the command-line words."""
     words = list(argv)
     band = BAND
-    if "--band-mv" in words:
-        at = words.index("--band-mv")
+    text = _option(words, "--band-mv")
+    if text is not None:
         try:
-            band = float(words[at + 1]) * 1e-3
-        except (IndexError, ValueError):
+            band = float(text) * 1e-3
+        except ValueError:
             raise MeasureError(f"--band-mv needs a number; {USAGE}") from None
         if not (math.isfinite(band) and band > 0):
             raise MeasureError("--band-mv must be positive")
-        del words[at:at + 2]
+    prefix = _option(words, "--prefix")
+    if prefix is None:
+        prefix = ""
+    elif not (prefix.isascii() and prefix.isidentifier()):
+        raise MeasureError(f"--prefix {prefix!r} is not the start of a figure name")
     if len(words) != 2:
         raise MeasureError(USAGE)
-    return words[0], words[1], band
+    return words[0], words[1], band, prefix
 
 
 def main(argv=None):
     """Print the figures of KIND FILE on stdout; return the exit status."""
     argv = sys.argv[1:] if argv is None else argv
     try:
-        kind, path, band = _parse_arguments(argv)
+        kind, path, band, prefix = _parse_arguments(argv)
         figures = figures_from_file(kind, path, band)
-        lines = [f"{name} = {format_number(value)}" for name, value in figures.items()]
+        lines = [f"{prefix}{name} = {format_number(value)}" for name, value in figures.items()]
     except MeasureError as exc:
         print(f"measure: {exc}", file=sys.stderr)
         return 1

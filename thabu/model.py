@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.special import lambertw
 
 from thabu import measure
 from thabu.measure import MeasureError
@@ -16,6 +17,7 @@ from thabu.measure import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "thabu.spice"
 INPUT_STAGE = ROOT / "cells" / "thabu_input.spice"
+OUTPUT_STAGE = ROOT / "cells" / "thabu_output.spice"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -34,9 +36,12 @@ FORCED = ("inp", "mirror", "first", "stage", "out")
 LOW_FREQUENCY = 10.0        # conductances and transconductances, Hz
 HIGH_FREQUENCY = {"fast": 10e6, "low": 1e6}   # capacitances, near each mode's unity-gain frequency
 SWEEP = "ac dec 10 10 100meg"
+WEAK_INVERSION = 1e-3       # normalized inversion charge below which a device counts as weak
 
 MISMATCH_FILE = "sky130A/libs.tech/combined/continuous/models_global.spice"
 PAIR, MIRROR = ("XM1", "XM2"), ("XM3", "XM4")
+DEVICES = (("pair", INPUT_STAGE, "XM2"), ("mirror", INPUT_STAGE, "XM3"), ("driver", OUTPUT_STAGE, "XM6"))
+WEAK_CURRENT = 1e-10        # floor of the slope search, above ngspice's gmin currents, A
 
 
 class ModelError(Exception):
@@ -50,30 +55,38 @@ class Loop:
     """Small-signal parameters of the follower at one output level (SI units).
 
     Conductances and transconductances are read at LOW_FREQUENCY, capacitances
-    at the mode's HIGH_FREQUENCY, each with every other node held.
+    at the mode's HIGH_FREQUENCY, each with every other node held. A device's
+    gate sees only its overlap to the drain, while the drain takes a share of the
+    channel charge that the gate controls, so the couplings at the pair, the
+    mirror output and the driver are one-way parts beside the overlaps.
     """
-    i_tail: float       # tail current
-    i_driver: float     # driver current, equal to the load's
-    gm1: float          # one pair device
-    gm3: float          # mirror diode, with the pair's drain conductance
-    gm4: float          # mirror output
-    g1: float           # conductance at first
-    gm6: float          # driver
-    g2: float           # conductance at stage
-    gsw: float          # output switch
-    cin: float          # inp to ground, without the source
-    cgs: float          # each pair gate to the common source
-    cgd: float          # each pair gate to its drain
-    ctail: float        # common source to ground
-    c3: float           # mirror to ground
-    cm: float           # mirror to first, the mirror output's gate to drain
-    c1: float           # first to ground
-    cfs: float          # first to stage beside the Miller branch (driver's Cgd)
-    c2: float           # at stage
-    cso: float          # stage to out across the switch
-    co: float           # at out: sampling capacitor, inn's gate, wiring
-    rz: float           # Miller branch resistance, the switch's share included
-    cc: float           # Miller capacitor
+    i_tail: float           # tail current
+    i_driver: float         # driver current, equal to the cascoded load's
+    gm1: float              # one pair device
+    gm3: float              # mirror diode, with the pair's drain conductance
+    gm4: float              # mirror output
+    g1: float               # conductance at first
+    gm6: float              # driver
+    g2: float               # conductance at stage, the driver's own behind the cascoded load
+    gsw: float              # output switch
+    slope_pair: float       # n UT of a pair device in weak inversion
+    slope_mirror: float     # n UT of the mirror devices
+    slope_driver: float     # n UT of the driver
+    cin: float              # inp to ground, without the source
+    cgs: float              # each pair device's channel against its source-gate voltage
+    cgd: float              # the drain's share of cgs
+    ctail: float            # common source to ground
+    c3: float               # mirror to ground
+    cm: float               # mirror to first, the mirror output's overlap
+    cm_drain: float         # first's share of the mirror output's channel
+    c1: float               # first to ground
+    cfs: float              # first to stage beside the Miller branch, the driver's gate to drain
+    cfs_drain: float        # stage's share of the driver's channel, beyond cfs
+    c2: float               # at stage
+    cso: float              # stage to out across the switch
+    co: float               # at out: sampling capacitor, inn's gate, wiring
+    rz: float               # Miller branch resistance, the switch's share included
+    cc: float               # Miller capacitor
 
 
 @dataclass(frozen=True)
@@ -86,12 +99,13 @@ class Supply:
 NODES = ("inp", "tail", "mirror", "first", "miller", "stage", "out")
 
 
-def loop_from_admittances(y_low, y_high, omega, branch, currents):
+def loop_from_admittances(y_low, y_high, omega, branch, currents, slopes):
     """A Loop from the follower's admittance columns.
 
     y_low and y_high map (node, driven node) to the current that the held node's
     source delivers for 1 V on the driven node. branch is the Miller branch's
-    (rz, cc) from its own block simulation.
+    (rz, cc) from its own block simulation, slopes the weak-inversion n UT of the
+    pair, mirror and driver devices.
     """
     rz, cc = branch
     yb = 1 / (rz + 1 / (1j * omega * cc))
@@ -102,14 +116,13 @@ def loop_from_admittances(y_low, y_high, omega, branch, currents):
     def c(node, driven, less=0j):
         return (y_high[node, driven] - less).imag / omega
 
-    # The common source moves by half of a gate's swing. Its capacitance to ground
-    # takes current from the pair, which shows as a capacitive part of the far
-    # device's transconductance, a quarter of that capacitance. Its capacitance to
-    # the gates couples inp to inn at half of one gate's.
-    ctail = 2 * (c("mirror", "inp") + c("first", "out"))
+    # The common source moves by half of a gate's swing. Each gate's channel then
+    # couples inp to inn at half of cgs, and each drain's capacitive transconductance
+    # holds half of its own share beside a quarter of the common source's
+    # capacitance to ground.
     cgs = -c("out", "inp") - c("inp", "out")
     cgd = c("mirror", "inp") - c("first", "inp")
-    cm = -c("first", "mirror")
+    cm = -c("mirror", "first")
     cfs = -c("first", "stage", -yb)
     cso = -c("stage", "out")
     return Loop(
@@ -122,17 +135,22 @@ def loop_from_admittances(y_low, y_high, omega, branch, currents):
         gm6=g("stage", "first"),
         g2=g("stage", "stage") + g("stage", "out"),
         gsw=-g("stage", "out"),
-        cin=c("inp", "inp") - cgd - cgs / 2,
+        slope_pair=slopes["pair"],
+        slope_mirror=slopes["mirror"],
+        slope_driver=slopes["driver"],
+        cin=c("inp", "inp") - cgs / 2,
         cgs=cgs,
         cgd=cgd,
-        ctail=ctail,
-        c3=c("mirror", "mirror") - cgd - cm,
+        ctail=2 * (c("mirror", "inp") + c("first", "out")) - 2 * cgd,
+        c3=c("mirror", "mirror") - cm,
         cm=cm,
-        c1=c("first", "first", yb) - cfs - cgd - cm,
+        cm_drain=-c("first", "mirror") - cm,
+        c1=c("first", "first", yb) - cfs - cm,
         cfs=cfs,
+        cfs_drain=-c("stage", "first", -yb) - cfs,
         c2=c("stage", "stage", yb) - cfs - cso,
         cso=cso,
-        co=c("out", "out") - cso - cgd - cgs / 2,
+        co=c("out", "out") - cso - cgs / 2,
         rz=rz,
         cc=cc,
     )
@@ -141,8 +159,8 @@ def loop_from_admittances(y_low, y_high, omega, branch, currents):
 def check_loop(loop, where):
     """Every parameter finite and the physical ones positive, or a ModelError naming the first that is not."""
     for name, value in asdict(loop).items():
-        # the couplings across the switch and the driver are small and may fit with either sign
-        if not math.isfinite(value) or value <= 0 and name not in ("cfs", "cso"):
+        # the overlaps across the switch, the driver and the mirror output are small and may fit with either sign
+        if not math.isfinite(value) or value <= 0 and name not in ("cfs", "cso", "cm"):
             raise ModelError(f"{where}: {name} = {value:g} from the block simulations")
     return loop
 
@@ -151,17 +169,65 @@ def check_loop(loop, where):
 # Slewing and linear settling come out of one set of node equations, those of the
 # Miller-compensated two-stage amplifier (Design of Two Stage Ultra Low Power CMOS
 # Operational Transconductance Amplifier (OTA) Using 180 nm Technology, section III)
-# with its nulling resistor. Each pair device follows the subthreshold law
-# I = I0 exp(VSG / (n UT)) about its operating point, with n UT = ID / gm1, so that
-# the pair's output is I_tail tanh(vid / (2 n UT)) once the common source has
-# settled. Past about 2 n UT of error the pair slews at I_tail into Cc, less what
-# the common source's own capacitance takes. The driver follows the same law, so
-# it cannot carry less than no current, which bounds a rising output at the load
-# current into CL and Cc.
+# with its nulling resistor. The pair, the mirror and the driver run near weak
+# inversion, each about its operating point on the charge-based EKV relation
+# between its controlling voltage and the normalized inversion charge q at its
+# source, V / (n UT) = 2 q + ln q + constant, with I proportional to q^2 + q. The
+# measured transconductance fixes q at the operating point, and the device's own
+# weak-inversion n UT the scale. Once the common source has settled the pair's
+# output is then near I_tail tanh(vid / (2 n UT)), and past a few n UT of error it
+# slews at I_tail into Cc. The driver cannot carry less than no current, which
+# bounds a rising output at the load current into CL and Cc.
+#
+# A device's channel charge follows the same q, so that the pair device that turns
+# off gives up a bounded charge rather than the small-signal capacitance times the
+# whole step. The gate supplies the charge, and the source and drain take it in the
+# ratio of the measured shares.
 
-def capacitance_matrix(p, broken=False):
-    """Node capacitances in the order of NODES, and with broken a last row and
-    column for inn, which carries the gate capacitances of the inverting device."""
+def channel_capacitance(q):
+    """Intrinsic gate capacitance in saturation at normalized inversion charge q,
+    as a fraction of the oxide's."""
+    return q * (2 * q + 3) / (3 * (1 + q) ** 2)
+
+
+def inversion(current, transconductance, slope, voltage):
+    """(dI / I0, C / C0) of a device carrying current with transconductance at its
+    operating point when its controlling voltage moves by voltage: the change of its
+    current and its channel capacitance, each as a fraction of the operating point's.
+    A device whose transconductance reaches current / slope is in weak inversion,
+    where both follow the exponential."""
+    q0 = current / (transconductance * slope) - 1
+    if q0 < WEAK_INVERSION:
+        exponent = min(voltage * transconductance / current, 40.0)
+        return math.expm1(exponent), math.exp(exponent)
+    # 2 q + ln q = x is q = W(2 e^x) / 2 with Lambert's W; Newton steps on the
+    # change of q keep small moves exact
+    target = min(max(voltage / slope, -100.0), 40.0)
+    x = 2 * q0 + math.log(q0) + target
+    change = float(lambertw(2 * math.exp(x)).real) / 2 - q0
+    if abs(change) < q0 / 2:
+        for _ in range(2):
+            change -= (2 * change + math.log1p(change / q0) - target) / (2 + 1 / (q0 + change))
+    q = q0 + change
+    return change * (q + q0 + 1) / (q0 * q0 + q0), channel_capacitance(q) / channel_capacitance(q0)
+
+
+def device_states(p, x, inn=None):
+    """inversion() of the inverting and the non-inverting pair device, the mirror and the driver at state x."""
+    inp, tail, mirror, first = x[:4]
+    inn = x[6] if inn is None else inn
+    half = 0.5 * p.i_tail
+    return (inversion(half, p.gm1, p.slope_pair, tail - inn),
+            inversion(half, p.gm1, p.slope_pair, tail - inp),
+            inversion(half, p.gm3, p.slope_mirror, mirror),
+            inversion(p.i_driver, p.gm6, p.slope_driver, first))
+
+
+def capacitance_matrix(p, broken=False, channels=(1.0, 1.0, 1.0, 1.0)):
+    """The capacitive currents that leave each node of NODES for d/dt of each node's
+    voltage, and with broken a last row and column for inn, which carries the gate
+    of the inverting device. channels scales the channel charges of the inverting
+    and the non-inverting pair device, the mirror output and the driver."""
     index = {node: k for k, node in enumerate(NODES + ("inn",))}
     c = np.zeros((8, 8))
 
@@ -171,16 +237,30 @@ def capacitance_matrix(p, broken=False):
         c[index[a], index[b]] -= value
         c[index[b], index[a]] -= value
 
+    def draws(node, plus, minus, value):
+        """node feeds a channel charge of value times the voltage from minus to plus"""
+        c[index[node], index[plus]] += value
+        if minus:
+            c[index[node], index[minus]] -= value
+
     for node, value in (("inp", p.cin), ("tail", p.ctail), ("mirror", p.c3), ("first", p.c1),
                         ("stage", p.c2), ("out", p.co)):
         c[index[node], index[node]] += value
     c[index["miller"], index["miller"]] = p.cc
-    between("inp", "tail", p.cgs)
-    between("inn", "tail", p.cgs)
-    between("inp", "first", p.cgd)
-    between("inn", "mirror", p.cgd)
+
+    # PAIR CHANNELS
+    share = p.cgd / p.cgs if p.cgs else 0.0
+    for (gate, drain), scale in zip((("inn", "mirror"), ("inp", "first")), channels):
+        channel = p.cgs * scale
+        draws(gate, "tail", gate, -channel)
+        draws("tail", "tail", gate, (1 - share) * channel)
+        draws(drain, "tail", gate, share * channel)
+
+    # OVERLAPS AND DRAIN SHARES
     between("mirror", "first", p.cm)
+    draws("first", "mirror", None, -p.cm_drain * channels[2])
     between("first", "stage", p.cfs)
+    draws("stage", "first", None, -p.cfs_drain * channels[3])
     between("stage", "out", p.cso)
     if broken:
         return c
@@ -188,32 +268,26 @@ def capacitance_matrix(p, broken=False):
     return joined.T @ c @ joined
 
 
-def subthreshold(current, transconductance, voltage):
-    """Change of a device's current, carrying current with transconductance at its
-    operating point, when its controlling voltage moves by voltage."""
-    return current * math.expm1(min(voltage * transconductance / current, 40.0))
-
-
-def node_currents(p, x, drive, inn=None, stage_current=None):
+def node_currents(p, x, drive, inn=None, stage_current=None, states=None):
     """Currents into each node of NODES, as deviations from the final operating point.
     inn is out unless the loop is broken. stage_current, if given, is the current that
-    the stage's own conductance draws for a deviation of the stage voltage."""
+    the stage's own conductance draws for a deviation of the stage voltage. states,
+    if given, are the device_states() at x."""
     inp, tail, mirror, first, miller, stage, out = x
-    inn = out if inn is None else inn
+    inverting, noninverting, diode, driver = states or device_states(p, x, inn)
     half = 0.5 * p.i_tail
-    i1 = subthreshold(half, p.gm1, tail - inn)
-    i2 = subthreshold(half, p.gm1, tail - inp)
-    diode = subthreshold(half, p.gm3, mirror)
-    mirrored = diode * p.gm4 / p.gm3
+    i1 = half * inverting[0]
+    i2 = half * noninverting[0]
+    mirrored = half * diode[0] * p.gm4 / p.gm3
     branch = (first - stage - miller) / p.rz
-    driver = subthreshold(p.i_driver, p.gm6, first)
+    drawn = p.g2 * stage if stage_current is None else stage_current(stage)
     return np.array([
         (drive - inp) / SOURCE_RESISTANCE,
         -i1 - i2,
-        i1 - diode,
+        i1 - half * diode[0],
         i2 - mirrored - p.g1 * first - branch,
         branch,
-        branch - driver - (p.g2 * stage if stage_current is None else stage_current(stage)) - p.gsw * (stage - out),
+        branch - p.i_driver * driver[0] - drawn - p.gsw * (stage - out),
         p.gsw * (stage - out),
     ])
 
@@ -257,21 +331,28 @@ def rest_state(p, drive, stage_current=None):
 
 @dataclass(frozen=True)
 class Driver:
-    """The driver's gate-drain capacitance and the stage's conductance against the
-    stage voltage, interpolated between the loops' levels. Both grow as the driver
-    nears triode at the bottom of the range, so an edge slews against their
-    mid-range values and settles against their final ones."""
+    """The driver's gate-drain capacitance, its drain's share of the channel and the
+    stage's conductance against the stage voltage, interpolated between the loops'
+    levels. The cascode makes the load an almost ideal source, so the stage's
+    conductance is the driver's own. All three grow as the driver nears triode at
+    the bottom of the range, so an edge slews against their mid-range values and
+    settles against their final ones."""
     levels: tuple
     cgd: tuple
+    drain: tuple
     conductance: tuple
 
     @classmethod
     def from_loops(cls, loops):
         levels = tuple(sorted(loops))
-        return cls(levels, tuple(loops[level].cfs for level in levels), tuple(loops[level].g2 for level in levels))
+        return cls(levels, tuple(loops[level].cfs for level in levels), tuple(loops[level].cfs_drain for level in levels),
+                   tuple(loops[level].g2 for level in levels))
 
     def gate_drain(self, volts):
         return float(np.interp(volts, self.levels, self.cgd))
+
+    def drain_share(self, volts):
+        return float(np.interp(volts, self.levels, self.drain))
 
     def current(self, volts):
         """The integral of the conductance from the lowest level to volts, with the
@@ -291,8 +372,6 @@ class Driver:
 def step_response(p, step, driver=None, level=0.0, t_end=WINDOW, t_start=EDGE_START):
     """(time, out) after the drive moves by step to the final level along the bench's edge.
     driver, if given, carries the stage-dependent parts; level is the final level."""
-    capacitance = capacitance_matrix(p)
-    inverse = np.linalg.inv(capacitance)
     stage_current = None
     if driver is not None:
         at_level = driver.current(level)
@@ -304,10 +383,11 @@ def step_response(p, step, driver=None, level=0.0, t_end=WINDOW, t_start=EDGE_ST
         return -step + step * min(max((t - t_start) / EDGE, 0.0), 1.0)
 
     def slope(t, x):
-        currents = node_currents(p, x, drive(t), stage_current=stage_current)
-        if driver is None:
-            return inverse @ currents
-        return np.linalg.solve(capacitance_matrix(replace(p, cfs=driver.gate_drain(level + x[5]))), currents)
+        states = device_states(p, x)
+        currents = node_currents(p, x, drive(t), stage_current=stage_current, states=states)
+        at = p if driver is None else replace(p, cfs=driver.gate_drain(level + x[5]),
+                                              cfs_drain=driver.drain_share(level + x[5]))
+        return np.linalg.solve(capacitance_matrix(at, channels=[state[1] for state in states]), currents)
 
     time = np.linspace(0, t_end, 20001)
     solution = solve_ivp(slope, (0, t_end), rest_state(p, -step, stage_current), method="LSODA", t_eval=time,
@@ -391,16 +471,24 @@ def mismatch_coefficient(device, root=None):
     return float(found[1])
 
 
+def schematic_devices(path, names):
+    """{name: (kit device, its size parameters)} for the named devices of a cell's schematic."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in names:
+            devices[words[0]] = (words[5], [word for word in words[6:] if "=" in word])
+    if missing := [name for name in names if name not in devices]:
+        raise ModelError(f"{path}: no device {', '.join(missing)}")
+    return devices
+
+
 def device_areas(path=INPUT_STAGE):
     """W L (um2) of each named device of the input stage's schematic."""
     areas = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0] in PAIR + MIRROR:
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
-            areas[words[0]] = float(sizes["w"]) * float(sizes["l"])
-    if missing := [name for name in PAIR + MIRROR if name not in areas]:
-        raise ModelError(f"{path}: no device {', '.join(missing)}")
+    for name, (_, sizes) in schematic_devices(path, PAIR + MIRROR).items():
+        size = dict(word.split("=", 1) for word in sizes)
+        areas[name] = float(size["w"]) * float(size["l"])
     return areas
 
 
@@ -437,16 +525,17 @@ def noise_density(p, flicker, frequency=NOISE_FREQUENCY):
 
 # BLOCK SIMULATIONS
 
-def follower_lines(mode, top=TOP):
+def follower_lines(mode, top=TOP, inn="out"):
     """The top level's blocks and route loads as a unity-gain follower, with the
-    input and output stages fed through their own ammeters."""
+    input and output stages fed through their own ammeters, boost low and the
+    inverting input on the net inn."""
     text = Path(top).read_text()
     body = re.search(r"(?ims)^\.subckt\s+thabu\s+(.*?)$(.*?)^\.ends", text)
     if not body:
         raise ModelError(f"{top}: no subcircuit thabu")
     ports = body[1].split()
-    nets = {"vss": "0", "inn": "out", "en": "vdd", "fast": "vdd" if mode == "fast" else "0"}
-    if ports != ["vdd", "vss", "inp", "inn", "out", "iref", "en", "fast"]:
+    nets = {"vss": "0", "inn": inn, "en": "vdd", "fast": "vdd" if mode == "fast" else "0", "boost": "0"}
+    if ports != ["vdd", "vss", "inp", "inn", "out", "iref", "en", "fast", "boost"]:
         raise ModelError(f"{top}: unexpected ports {' '.join(ports)}")
     lines, fed = [], set()
     for line in body[2].splitlines():
@@ -466,6 +555,12 @@ def follower_lines(mode, top=TOP):
     if fed != {"thabu_input", "thabu_output"}:
         raise ModelError(f"{top}: the input and output stages are not both instantiated")
     return lines
+
+
+def common_source(mode, top=TOP):
+    """The follower deck's name of the pair's common source, inside the input stage."""
+    stage = next(line.split()[0] for line in follower_lines(mode, top) if line.split()[-1] == "thabu_input")
+    return f"{stage.lower()}.tail"
 
 
 def follower_deck(level, mode, header, netlist):
@@ -496,7 +591,7 @@ XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 op
-print v(inp) v(mirror) v(first) v(stage) v(out) i(vdd_input) i(vdd_output)
+print v(inp) v(mirror) v(first) v(stage) v(out) v({common_source(mode)}) i(vdd_input) i(vdd_output)
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(runs)}
@@ -505,25 +600,30 @@ set wr_vecnames
 """
 
 
-def route_loads(net, mode):
-    """The top level's route loads on one net."""
-    return [line for line in follower_lines(mode) if line[0].lower() == "c" and net in line.split()[1:3]]
+def route_loads(nets, mode):
+    """The top level's route loads on any of nets."""
+    return [line for line in follower_lines(mode)
+            if line[0].lower() == "c" and any(net in line.split()[1:3] for net in nets)]
+
+
+def block_lines(mode, cells):
+    """The top level's instances of cells, as the follower has them."""
+    return [line for line in follower_lines(mode) if line[0].lower() == "x" and line.split()[-1] in cells]
 
 
 def miller_deck(first, stage, mode, header, netlist):
-    """The Miller branch between first and stage, with the switch that shorts its low-mode segment."""
+    """The Miller branch between first and stage, with the bias and the switches that
+    short its low-mode and boost segments wired as in the top level."""
     return f"""* THABU model: Miller branch at first {first:.6f} V, stage {stage:.6f} V, {mode} mode
 .include "{header}"
 .include "{netlist}"
 
 Vdd vdd 0 {{vdd}}
-Iref vbp 0 1u
-Xbias vdd vbp bank thabu_bias
+Iref iref 0 1u
 Vfirst first 0 dc {first:.6f} ac 1
 Vstage stage 0 dc {stage:.6f}
-Xmiller first stage rmid 0 thabu_miller
-Xswitch vdd 0 vdd {"vdd" if mode == "fast" else "0"} vbp bank first mirror rmid stage out thabu_switch
-{chr(10).join(route_loads("rmid", mode))}
+{chr(10).join(block_lines(mode, ("thabu_bias", "thabu_miller", "thabu_switch")))}
+{chr(10).join(route_loads(("rmid", "tap"), mode))}
 
 .control
 {SWEEP}
@@ -533,6 +633,63 @@ wrdata branch.dat i(vstage)
 .endc
 .end
 """
+
+
+def devices_deck(op, level, mode, header):
+    """The pair, mirror and driver devices of the schematics alone, each with its drain
+    and source where the follower holds them and its gate swept, for their
+    weak-inversion slopes."""
+    terminals = {"pair": "pair_gate pair_source vdd", "mirror": "sweep 0 0", "driver": "sweep 0 0"}
+    lines = []
+    for name, path, device in DEVICES:
+        kit, sizes = schematic_devices(path, (device,))[device]
+        lines.append(f"X{name} {name}_drain {terminals[name]} {kit} {' '.join(sizes)}")
+    return f"""* THABU model: device slopes at {level} V, {mode} mode
+.include "{header}"
+
+Vdd vdd 0 {{vdd}}
+Vsweep sweep 0 0
+
+* PAIR DEVICE
+* the gate sits the sweep below the common source, with the body on vdd as in the input stage
+Vpair_source pair_source 0 {op["common_source"]:.6f}
+Epair_gate pair_gate pair_source sweep 0 -1
+Vpair pair_drain 0 {op["v(first)"]:.6f}
+{lines[0]}
+
+* MIRROR AND DRIVER
+Vmirror mirror_drain 0 {op["v(mirror)"]:.6f}
+{lines[1]}
+Vdriver driver_drain 0 {op["v(stage)"]:.6f}
+{lines[2]}
+
+.control
+dc Vsweep 0 1.2 0.002
+set wr_singlescale
+set wr_vecnames
+wrdata devices.dat i(vpair) i(vmirror) i(vdriver)
+.endc
+.end
+"""
+
+
+def device_slopes(folder):
+    """{'pair', 'mirror', 'driver'}: n UT (V) of each device, the inverse of its peak
+    gm / ID over the sweep above WEAK_CURRENT."""
+    path = Path(folder) / "devices.dat"
+    try:
+        sweep, *currents = measure.read_columns(path, 4)
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
+    slopes = {}
+    for (name, _, _), current in zip(DEVICES, currents):
+        magnitude = np.abs(current)
+        rate = np.gradient(np.log(np.maximum(magnitude, WEAK_CURRENT)), sweep)
+        above = (magnitude > WEAK_CURRENT) & np.isfinite(rate)
+        if above.sum() < 3 or not np.max(rate[above]) > 0:
+            raise ModelError(f"{path}: the {name} device carries no current above {WEAK_CURRENT:g} A over the sweep")
+        slopes[name] = 1 / float(np.max(rate[above]))
+    return slopes
 
 
 def admittance_columns(folder):
@@ -612,27 +769,35 @@ def miller_branch(folder, omega):
 
 
 def block_parameters(folder, level, mode, header, netlist):
-    """Loop and Supply at one input level from the follower and Miller block simulations."""
+    """Loop and Supply at one input level from the follower, Miller and device block simulations."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "follower.sp"
     deck.write_text(follower_deck(level, mode, header, netlist))
-    op = operating_point(run_ngspice(deck))
+    op = operating_point(run_ngspice(deck), mode)
     branch_deck = folder / "miller.sp"
     branch_deck.write_text(miller_deck(op["v(first)"], op["v(stage)"], mode, header, netlist))
     run_ngspice(branch_deck)
+    slope_deck = folder / "devices.sp"
+    slope_deck.write_text(devices_deck(op, level, mode, header))
+    run_ngspice(slope_deck)
     return read_parameters(folder, level, mode)
 
 
-def operating_point(text):
-    return printed_values(text, ["v(first)", "v(stage)", "v(out)", "v(inp)", "i(vdd_input)", "i(vdd_output)"])
+def operating_point(text, mode="fast"):
+    """The follower's printed operating point, with its common source under 'common_source'."""
+    tail = f"v({common_source(mode)})"
+    op = printed_values(text, ["v(first)", "v(stage)", "v(mirror)", "v(out)", "v(inp)", tail,
+                               "i(vdd_input)", "i(vdd_output)"])
+    op["common_source"] = op.pop(tail)
+    return op
 
 
 def read_parameters(folder, level, mode):
     """Loop, Supply and systematic offset from the block simulations already in folder."""
     folder = Path(folder)
     try:
-        op = operating_point((folder / "follower.log").read_text())
+        op = operating_point((folder / "follower.log").read_text(), mode)
     except OSError as error:
         raise ModelError(f"cannot read {folder / 'follower.log'}: {error.strerror}") from None
     frequencies, columns = admittance_columns(folder)
@@ -642,7 +807,8 @@ def read_parameters(folder, level, mode):
 
     currents = {"input": op["i(vdd_input)"], "output": op["i(vdd_output)"]}
     loop = loop_from_admittances(at_frequency(frequencies, columns, LOW_FREQUENCY),
-                                 at_frequency(frequencies, columns, high), omega, branch, currents)
+                                 at_frequency(frequencies, columns, high), omega, branch, currents,
+                                 device_slopes(folder))
     supplies = []
     for _, frequency in PSRR_FREQUENCIES:
         held = at_frequency(frequencies, columns, frequency)
@@ -665,11 +831,12 @@ def step_deck(header, netlist, mode="fast", top=TOP):
 Vdd vdd 0 {{vdd}}
 Ven en 0 {{vdd}}
 Vfast fast 0 {"{vdd}" if mode == "fast" else 0}
+Vboost boost 0 0
 Iref iref 0 1u
 Vdrive drive 0 pwl(0 0.1 {rise:g} 0.1 {rise + EDGE:g} 0.6 {fall:g} 0.6 {fall + EDGE:g} 0.1)
 Rsource drive inp {SOURCE_RESISTANCE:g}
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
-Xdut vdd 0 inp out out iref en fast thabu
+Xdut vdd 0 inp out out iref en fast boost thabu
 
 .control
 save v(drive) v(out)
@@ -683,20 +850,18 @@ wrdata steps.dat v(drive) v(out)
 
 
 def noise_deck(level, header, netlist):
-    """The input stage alone, loaded by the driver and the Miller branch with stage held,
-    for its input-referred noise at low frequency."""
+    """The blocks of the top level with the loop opened at inn and stage held, for the
+    input stage's input-referred noise at low frequency."""
     return f"""* THABU model: input stage noise at {level} V
 .include "{header}"
 .include "{netlist}"
 
 Vdd vdd 0 {{vdd}}
-Iref vbp 0 1u
-Xbias vdd vbp bank thabu_bias
+Vdd_input vdd vdd_input 0
+Vdd_output vdd vdd_output 0
+Iref iref 0 1u
 Vinp inp 0 dc {level} ac 1
-Xinput vdd 0 vbp inp inn first mirror thabu_input
-Xoutput vdd 0 vbp first stage thabu_output
-Xmiller first stage rmid 0 thabu_miller
-Xswitch vdd 0 vdd vdd vbp bank first mirror rmid stage out thabu_switch
+{chr(10).join(follower_lines("fast", inn="inn"))}
 
 * stage drives inn at DC only and is held for AC
 Rservo stage inn 1e9

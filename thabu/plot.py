@@ -10,8 +10,8 @@ import matplotlib.pyplot as plt
 from matplotlib.ticker import FuncFormatter
 import numpy as np
 
-from thabu.measure import (BAND, MeasureError, crossings, edges, psrr_at, psrr_db, read_columns,
-                           settling_time, value_at, window_end)
+from thabu.measure import (BAND, FUNCTION_COLUMNS, MeasureError, edges, psrr_at, psrr_db, read_columns,
+                           read_named_columns, settling_time, speed_edges, value_at, window_end)
 
 DATA = Path("build/plots")
 DOC = Path("doc")
@@ -43,26 +43,31 @@ def save(figure, target):
 # FUNCTION BENCH
 
 def function_plot(data, target):
-    time, drive, out, fast, en, bias, supply = read_columns(bench_file(data, "function", "function.dat"), 7)
+    time, drive, out, fast, en, boost, bias, supply = read_named_columns(
+        bench_file(data, "function", "function.dat"), FUNCTION_COLUMNS)
     microseconds = time * 1e6
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(7, 5.5),
-                                                 gridspec_kw={"height_ratios": [3, 1.2, 1.2]})
+    figure, (top, pins, line, bottom) = plt.subplots(4, 1, sharex=True, figsize=(7, 6.5),
+                                                     gridspec_kw={"height_ratios": [3, 1.2, 1.2, 1.2]})
     top.plot(microseconds, drive, color="0.6", linewidth=0.8, label="source")
     top.plot(microseconds, out, color="C0", linewidth=1.0, label="out")
     top.set_ylabel("V")
     top.legend(loc="upper right")
 
-    middle.plot(microseconds, en, color="C2", linewidth=0.8, label="en")
-    middle.plot(microseconds, fast, color="C3", linewidth=0.8, linestyle="--", label="fast")
-    middle.set_ylabel("V")
-    middle.legend(loc="upper right")
+    pins.plot(microseconds, en, color="C2", linewidth=0.8, label="en")
+    pins.plot(microseconds, fast, color="C3", linewidth=0.8, linestyle="--", label="fast")
+    pins.plot(microseconds, boost, color="C4", linewidth=0.8, linestyle=":", label="boost")
+    pins.set_ylabel("V")
+    pins.legend(loc="upper right")
+
+    line.plot(microseconds, bias, color="C5", linewidth=0.8)
+    line.set_ylabel("vbp, V")
 
     bottom.plot(microseconds, supply * 1e6, color="C1", linewidth=0.8)
     bottom.set_ylabel("IDD, uA")
     bottom.set_xlabel("time, us")
 
-    titled(figure, "Function bench: power-down, fast, low, fast, power-down twice")
+    titled(figure, "Function bench: every change of speed, power-down from boost twice, wake into low mode")
     save(figure, target)
 
 
@@ -108,20 +113,15 @@ def step_fast_plot(data, target):
 
 
 def step_low_plot(data, target):
-    time, drive, out, fast, en, _, _ = read_columns(bench_file(data, "function", "function.dat"), 7)
-    level = float(en.max()) / 2
-    drive_edges = edges(time, drive)
-    changes = drive_edges + crossings(time, fast, level) + crossings(time, en, level)
-
-    # low-mode steps as thabu.measure.function_figures finds them: en high, fast low at the edge
-    low = [edge for edge in drive_edges
-           if value_at(time, en, edge.time) > level and value_at(time, fast, edge.time) < level]
+    time, drive, out, fast, en, boost = read_named_columns(bench_file(data, "function", "function.dat"),
+                                                           FUNCTION_COLUMNS[:6])
+    low = [(edge, end) for edge, end, speed in speed_edges(time, drive, fast, en, boost) if speed == "low"]
     chosen = []
     for rising in (True, False):
-        edge = next((edge for edge in low if edge.rising == rising), None)
-        if edge is None:
+        step = next((step for step in low if step[0].rising == rising), None)
+        if step is None:
             raise MeasureError(f"no {'rising' if rising else 'falling'} low-mode step in the function bench")
-        chosen.append((edge, window_end(edge, changes, time[-1])))
+        chosen.append(step)
     step_plot(time, drive, out, chosen, "Low-mode steps, 0.1 V to 0.6 V and back into 2 pF (function bench)",
               target, 1e6, "us")
 

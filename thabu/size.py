@@ -18,6 +18,7 @@ GM6_RATIO = 12  # at least 10 by the paper's equation 9
 GM_ID_DRIVER = 20.0  # sets the second-stage current, not the driver's W
 ZERO_RATIO = 3  # LHP zero at three times the unity-gain frequency
 LOW_MODE_DIV = 10  # low mode: every current divided by ten, Cc unchanged
+BOOST_DIV = 0.5  # boost: every current twice fast
 I_UNIT = 1e-6  # PMOS unit source in fast mode
 I_REF = 1e-6  # drawn out of iref
 
@@ -45,8 +46,10 @@ PAIR = Choice("pfet_01v8_lvt", 120.0, 2.0, 8,
               "L 2 for the first stage's output resistance, W 120 for gm1 at 0.1 V out, 240 um2 for offset")
 MIRROR = Choice("nfet_01v8_lvt", 22.0, 2.0, 4,
                 "44 um2 for offset; larger puts the mirror pole too low for the ff_hot margin")
-DRIVER = Choice("nfet_01v8_lvt", 160.0, 1.0, 8,
-                "low VT holds first near the mirror's VGS for the pair's headroom, L 1 balances the 66 dB row against the gate load")
+DRIVER = Choice("nfet_01v8_lvt", 160.0, 0.75, 8,
+                "low VT holds first near the mirror's VGS, L 0.75 keeps the Rz C1 pole past the boost crossover, W 160 keeps boost saturated at 0.1 V out")
+CASCODE = Choice("pfet_01v8_lvt", 120.0, 0.5, 8,
+                 "low VT, so its gate can sit on vbp; W/L of the sixty load units in a quarter of their gate area")
 DRIVER_ALTERNATIVE = "nfet_01v8"
 
 # Every source repeats the unit with m.  The kit's width-dependent threshold
@@ -54,9 +57,11 @@ DRIVER_ALTERNATIVE = "nfet_01v8"
 
 # MILLER NETWORK
 CC_MIM = (22.4, 22.4)  # cap_mim_m3_1 w, l
-RZ_FAST = (1.0, 20.0)  # res_high_po w, l: above the formula's Rz, for the ff_hot margin
-RZ_LOW = (0.35, 36.0)  # res_high_po w, l: shorted by XNR in fast mode
-RZ_SWITCH = 293.0  # XNR on-resistance at tt, first near 0.48 V
+RZ_BOOST = (0.69, 5.0)  # res_high_po w, l: XRF, in every speed
+RZ_FAST = (0.69, 6.0)  # XRB, shorted in boost
+RZ_LOW = (0.35, 36.0)  # XRL, shorted in fast mode and boost
+RZ_SWITCH = 293.0  # XNR on-resistance at tt, first near 0.48 V; XNZ1 to XNZ3 are the same device
+RC_BIAS = (0.35, 100.0)  # XRC, no DC current: keeps the cascode gates' kick off vbp
 
 # KIT PASSIVES
 HIGH_PO_SHEET = 325.0  # ohm/sq, nominal body at its tnom
@@ -69,11 +74,11 @@ DIFF_EXTENT = 0.29  # um, source or drain strip beside a gate, contact included
 # SCHEMATIC, TT
 # Typed in from a signoff tt run with every block schematic, as (fast, low).
 SCHEMATIC_TT = {
-    "gain_db": (71.7, 68.4),
-    "fu_mhz": (16.8, 1.90),
-    "idd_ua": (73.5, 8.31),
+    "gain_db": (71.3, 68.4),
+    "fu_mhz": (16.6, 1.90),
+    "idd_ua": (71.5, 7.97),
 }
-SCHEMATIC_TT_OFFSET_SIGMA = 1.62e-3  # 30 mismatch samples
+SCHEMATIC_TT_OFFSET_SIGMA = 2.37e-3  # 30 mismatch samples
 
 
 # PROCEDURE
@@ -188,9 +193,18 @@ def junctions(w: float, nf: int) -> dict:
 
 
 def built_rz() -> dict:
-    """The switched Rz: XRF in series with XRL, which XNR shorts in fast mode."""
-    rf, rl = res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
-    return {"rf": rf, "rl": rl, "fast": rf + parallel(RZ_SWITCH, rl), "low": rf + rl}
+    """The switched Rz: XRF in series with XRB and XRL. XNR shorts XRL in fast mode
+    and boost, and in boost XNZ1 to XNZ3 in series short XRB as well."""
+    rf, rb, rl = res_high_po(*RZ_BOOST), res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
+    short = parallel(RZ_SWITCH, rl)
+    return {"rf": rf, "rb": rb, "rl": rl,
+            "boost": rf + parallel(3 * RZ_SWITCH, rb) + short,
+            "fast": rf + rb + short, "low": rf + rb + rl}
+
+
+def boost_rz(rz_fast: float, fu_fast: float, fu_boost: float) -> float:
+    """Rz for boost from its own crossover: the zero keeps the same ratio to fu."""
+    return rz_fast * fu_fast / fu_boost
 
 
 # DEVICES
@@ -260,7 +274,11 @@ def parts(p: Procedure) -> dict:
                     f"{tail_units} units, SR x Cc"),
         "load": Mos("M7 load", ("XM7",), UNIT, load_units, load_units * I_UNIT,
                     f"{load_units} units, gm6 target / {GM_ID_DRIVER:g}"),
+        "cascode": Mos("M8 load cascode", ("XM8",), CASCODE, 1, load_units * I_UNIT,
+                       CASCODE.reason),
         "diode": Mos("bias diode (the unit)", ("XMD",), UNIT, 1, I_REF, UNIT.reason),
+        "stack": Mos("boost diode, upper unit", ("XMS",), UNIT, 1, I_REF,
+                     "in series with XMD in boost, so iref makes twice the unit current"),
         "bank": Mos("bias bank, low mode only", ("XMB",), UNIT, bank_units,
                     I_REF * bank_units / LOW_MODE_DIV,
                     f"joined to the diode in low mode: {LOW_MODE_DIV} units share iref"),
@@ -274,7 +292,8 @@ def netlist_sizes(devices: dict) -> dict:
         values = {"w": f"{m.w:g}", "l": f"{m.l:g}", "nf": str(m.nf), "m": str(m.m)}
         for name in m.names:
             out[name] = ("sky130_fd_pr__" + m.device, values)
-    for name, device, (w, l) in (("XRF", "res_high_po", RZ_FAST), ("XRL", "res_high_po", RZ_LOW),
+    for name, device, (w, l) in (("XRF", "res_high_po", RZ_BOOST), ("XRB", "res_high_po", RZ_FAST),
+                                 ("XRL", "res_high_po", RZ_LOW), ("XRC", "res_high_po", RC_BIAS),
                                  ("XCC", "cap_mim_m3_1", CC_MIM)):
         out[name] = ("sky130_fd_pr__" + device, {"w": f"{w:g}", "l": f"{l:g}"})
     return out
@@ -352,7 +371,7 @@ def mode_figures(d: Design, mode: str = "fast", vin: float = VIN_MID,
     The pair sits at its body bias (curves at VDS 0.5 V), M3 at VDS 0.5 V,
     M4 at VGS6, the driver at vin and the load at VDD - vin.
     """
-    div = 1.0 if mode == "fast" else LOW_MODE_DIV
+    div = {"fast": 1.0, "low": LOW_MODE_DIV, "boost": BOOST_DIV}[mode]
     dv = d.devices
     vsg1 = pair_vsg(dv["pair"], "tt", vdd, vin, div)
     pr = device_op(dv["pair"], div, vsb=pair_vsb(vdd, vin, vsg1))
@@ -362,6 +381,7 @@ def mode_figures(d: Design, mode: str = "fast", vin: float = VIN_MID,
     ld = device_op(dv["load"], div, vds=min(vdd - vin, max(gmid.VDS_VALUES)))
     dr01 = device_op(dv["driver"], div, vds=0.1)
     ld01 = device_op(dv["load"], div, vds=min(vdd - 0.1, max(gmid.VDS_VALUES)))
+    cs = device_op(dv["cascode"], div, vds=min(vdd - vin - 0.2, max(gmid.VDS_VALUES)))
     gm1, gm3, gm6 = pr["gm"], mi["gm"], dr["gm"]
 
     # first node and mirror node, junctions at one finger's geometry
@@ -373,7 +393,7 @@ def mode_figures(d: Design, mode: str = "fast", vin: float = VIN_MID,
     rz = d.rz[mode]
     z = lhp_zero(rz, gm6, d.cc)
     a1 = gm1 / (pr["gds"] + m4["gds"])
-    a2 = gm6 / (dr["gds"] + ld["gds"])
+    a2 = gm6 / (dr["gds"] + cascoded(ld["gds"], cs))
     return {
         "i_tail": d.proc.i_tail / div, "i_2": d.proc.i_2 / div,
         "i_dd": (d.proc.i_tail + d.proc.i_2) / div + I_REF,
@@ -384,9 +404,14 @@ def mode_figures(d: Design, mode: str = "fast", vin: float = VIN_MID,
         "zero": hz(z), "zero_fu": z / wu, "rzc1_fu": rz_pole(rz, c1) / wu,
         "c3": c3, "p3": hz(gm3 / c3), "p3_fu": gm3 / c3 / wu,
         "a1": a1, "a2": a2, "a_db": 20 * math.log10(a1 * a2),
-        "a2_low_out": dr01["gm"] / (dr01["gds"] + ld01["gds"]),
+        "a2_low_out": dr01["gm"] / (dr01["gds"] + cascoded(ld01["gds"], cs)),
         "vgs3": mi["vgs"], "vgs6": dr["vgs"], "sys_off": (dr["vgs"] - mi["vgs"]) / a1,
     }
+
+
+def cascoded(gds: float, cascode: dict) -> float:
+    """Output conductance of a source under a cascode: gds / (gm ro) of the cascode."""
+    return gds * cascode["gds"] / (cascode["gm"] + cascode["gds"])
 
 
 # HEADROOM
@@ -473,7 +498,7 @@ def both(pair: tuple, unit: str) -> str:
 
 
 def report(d: Design) -> str:
-    fast, low = mode_figures(d, "fast"), mode_figures(d, "low")
+    fast, low, boost = mode_figures(d, "fast"), mode_figures(d, "low"), mode_figures(d, "boost")
     p, dv = d.proc, d.devices
     s_pair = pair_offset_sigma(AVT[PAIR.device], dv["pair"].area)
     s_mir = mirror_offset_sigma(AVT[MIRROR.device], dv["mirror"].area, fast["gm3"], fast["gm1"])
@@ -533,7 +558,7 @@ def report(d: Design) -> str:
         ["Rz, formula", f"{fast['rz_formula'] / 1e3:.2f} kohm",
          f"{low['rz_formula'] / 1e3:.1f} kohm", "", f"1/gm6 + 1/({ZERO_RATIO} gm1)"],
         ["Rz, built", f"{rz['fast'] / 1e3:.2f} kohm", f"{rz['low'] / 1e3:.1f} kohm", "",
-         "XRF + (XNR // XRL); XRF + XRL"],
+         "XRF + XRB + (XNR // XRL); XRF + XRB + XRL"],
         ["zero, built Rz", f"{fast['zero'] / 1e6:.1f} MHz", f"{low['zero'] / 1e6:.2f} MHz", "",
          "1 / (2 pi Cc (Rz - 1/gm6))"],
         ["zero/fu, built Rz", f"{fast['zero_fu']:.2f}", f"{low['zero_fu']:.2f}", "",
@@ -557,12 +582,19 @@ def report(d: Design) -> str:
          both(sch["idd_ua"], "uA"), "tail + second stage + 1 uA reference"],
     ]
     L.append(table(["figure", "fast", "low", "schematic, tt", "note"], rows))
-    L.append(f"\nRz as built: XRF (w {RZ_FAST[0]:g}, l {RZ_FAST[1]:g}) {rz['rf'] / 1e3:.2f} kohm "
+    L.append(f"\nRz as built: XRF (w {RZ_BOOST[0]:g}, l {RZ_BOOST[1]:g}) {rz['rf'] / 1e3:.2f} kohm, "
+             f"XRB (w {RZ_FAST[0]:g}, l {RZ_FAST[1]:g}) {rz['rb'] / 1e3:.2f} kohm "
              f"and XRL (w {RZ_LOW[0]:g}, l {RZ_LOW[1]:g}) {rz['rl'] / 1e3:.2f} kohm from the kit's "
              f"res_high_po model at 27 C: head {HIGH_PO_HEAD:.1f} ohm um / (weff + 0.1558) plus "
              f"{HIGH_PO_SHEET:g} ohm/sq over (l + 0.247) / weff. XNR, {RZ_SWITCH / 1e3:.2f} kohm, "
-             "shorts XRL in fast mode. XRF sits above the formula's Rz to lift the ff_hot "
-             "margin, which brings the zero below 3 fu.\n")
+             "shorts XRL in fast mode and boost. Fast Rz sits above the formula's to lift the "
+             "ff_hot margin, which brings the zero below 3 fu.\n")
+    L.append(f"Boost runs every current at twice fast, so fu rises {boost['fu'] / fast['fu']:.2f} "
+             f"times to {boost['fu'] / 1e6:.1f} MHz (the pair and driver are in moderate inversion). "
+             f"Rz for the boost crossover, Rz_fast fu_fast / fu_boost, is "
+             f"{boost_rz(rz['fast'], fast['fu'], boost['fu']) / 1e3:.2f} kohm; built, XNZ1 to XNZ3 "
+             f"in series short XRB and leave {rz['boost'] / 1e3:.2f} kohm, with the zero at "
+             f"{boost['zero_fu']:.2f} fu and the Rz C1 pole at {boost['rzc1_fu']:.2f} fu.\n")
     L.append("C1 and C3 leave out wiring and the Rz parasitics, and take the drain junctions "
              "at one finger's geometry, which overstates them for shared drains.\n")
 
