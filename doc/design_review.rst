@@ -381,3 +381,156 @@ missing, a step does not settle or a figure is not finite. Not checked: the
 cause of M4, which large-signal element shapes the fall, the Miller branch's
 own parasitics, noise and offset in low mode, and low mode at the other
 corners.
+
+With the boost speed and the cascode the model followed the circuit. The pair,
+the mirror and the driver now take the charge-based law from weak into
+moderate inversion, which was the cause named in M1, and the cascode removed
+most of the tail that M2 describes (0.25 mV settling in 86 to 117 ns on the
+transistors). The agreement at 0.5 and 5 mV and the offset gap of M4 were not
+run again, and M1, M2 and M4 stay open in the table above.
+
+Release 2: boost and the cascode
+--------------------------------
+
+The plan for the boost speed and the drawn macro was read by a reviewer with
+no part in it, who worked each case by hand from the kit's model cards and the
+extracted figures of release 1. B6 comes from a sensitivity run of release 1's
+extracted core. The table keeps each finding with the change made and the run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Rz halved for boost: the pair and the driver run in moderate inversion,
+       so the boost crossover is only about 1.6 times the fast one, and half of
+       the fast Rz puts the zero too high. With the output switch's pole
+       (0.27 kohm into 2 pF) boost keeps 54 to 55 degrees at ff_hot_1v62.
+     - medium
+     - Boost shorts only XRB and keeps XRF, 3.9 kohm with the switches, against
+       3.6 kohm from Rz_fast fu_fast / fu_boost (``python -m thabu.size``). The
+       output switch stays in every loop bench. Holding both ss_cold and
+       ff_hot_1v62 also took a shorter driver (see the notes).
+     - Rows ``pm_boost``, ``pm_boost_0v1`` and ``pm_boost_0v6`` at every corner,
+       and ``make crossings``.
+   * - B2
+     - A 16 MHz floor at 0.1 V out in boost is out of reach: the driver keeps
+       only a few millivolts over its saturation voltage there at ff_hot.
+     - medium
+     - 16 MHz at 0.35 V out and 12 MHz at 0.1 V out. Driver W 160 um at
+       L 0.75 um holds it about 10 mV past VDsat at 0.1 V out in boost.
+     - Rows ``ugb_boost``, ``ugb_boost_0v1``, ``headroom_boost`` and the boost
+       settling rows at every corner.
+   * - B3
+     - The floorplan with the Miller network and the switches under all three
+       upper blocks comes to about 6770 um2, over its budget.
+     - medium
+     - Planned under the input stage and the bias row. The macro is not drawn
+       in this release.
+     - Not covered yet: the macro's area figure comes with its layout.
+   * - B4
+     - The route budgets counted couplings that the signed-off output stage
+       already had (9.25 fF stage to first, 16.2 fF stage to vbp).
+     - low
+     - The budgets hold only what the top's routes add. With the cascode the
+       output stage itself has no stage-to-vbp coupling left and 5.5 fF stage
+       to first (extraction of ``signoff run signoff/thabu_output.toml``).
+     - Not covered yet: the top's routes are not drawn.
+   * - B5
+     - From low to boost vbp moves about 160 mV through a series diode of lower
+       gm, so its recovery is the longest, near 1 us.
+     - low
+     - The function bench goes through every change of speed and prints the
+       recovery of each (``recovery_low_boost_ns`` and the others).
+     - Function bench at every corner.
+   * - B6
+     - Each 0.5 V edge of stage kicked vbp by 8.7 mV at tt through the load
+       array, and out carried a 0.5 mV tail for about 150 ns. 30 fF more from
+       stage to vbp moved the tt rise from 90 to 149 ns.
+     - medium
+     - A PMOS cascode on the load, its gate 0.25 V under vbp through a
+       resistor that carries the reference current. The load's drains no longer
+       swing, and the drawn output stage puts no stage metal near vbp.
+     - Rows ``settle_fine_rise``, ``settle_fine_fall``,
+       ``settle_boost_fine_rise`` and ``settle_boost_fine_fall`` (0.25 mV) at
+       every corner, and ``kick_mv`` of the settle bench.
+
+Review of the boost circuit
+---------------------------
+
+The netlists of the boost speed and the cascode, and the function and settle
+waveforms at the four corners with the core extracted, were read by a reviewer
+with no part in the circuit. Each case was shown by a probe deck or by those
+runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Boost toggled in low mode moved out by 3.8 mV at tt and 5.5 mV at
+       ff_hot for 110 to 195 ns. The boost switch's gate charge and the
+       floating node between the two Rz switches went straight into tap. No
+       figure saw it, since the low-mode windows end at the boost edge and
+       ``glitch_mv`` counts only changes of speed.
+     - low
+     - The boost switch now sits between two switches on fast (XNZ1 to XNZ3),
+       which keep its charge off rmid and tap in low mode, and XRF went from
+       5.5 to 5 um to keep the boost Rz. The first run of ``make crossings``
+       then showed 2.2 mV at ff_hot_rc_high when boost fell in low mode: the
+       charge drove the floating nodes between the switches to -0.4 V and the
+       outer switches conducted. Two PMOS gates of 34 fF on those nodes (XCZ1,
+       XCZ2) hold them within 0.1 V, and the move is 0.002 mV there on a probe
+       deck.
+     - Row ``function_boost_ignored`` (at most 1 mV) at every corner, from the
+       function bench's boost edges at 17 and 32 us in low mode.
+   * - E2
+     - With the cascode's gate line made by the reference current across
+       250 kohm, the iref pin sat 0.25 V under vbp, 0.18 V at ss_cold in fast
+       mode and 0.14 V in boost. A kit NMOS mirror as the reference sink lost
+       8 to 9 % of its current there, and the pin took a 23 to 35 mV kick on
+       every output edge.
+     - medium
+     - The cascode is a pfet_01v8_lvt whose gate sits on vbp at DC, through
+       100 kohm that carries no current. Its low threshold leaves the load
+       0.29 V or more past VDsat (headroom bench). The iref pin is vbp again.
+     - Rows ``headroom`` and ``headroom_boost`` (load and cascode included) at
+       every corner.
+   * - E3
+     - Under mismatch (30 samples at each of tt, ss_cold and ff_hot) the boost
+       to fast current ratio has a sigma of 0.05 to 0.07 and 4 of 90 samples
+       fall outside 1.9 to 2.2.
+     - low
+     - No change. The ratio follows one diode unit's mismatch, as the fast
+       current already did (4.5 % sigma). The boost rows on settling, bandwidth
+       and supply current carry their own margins. Row ``boost_ratio`` holds the
+       ratio over process, supply and temperature only.
+     - Row ``boost_ratio`` at every corner, without mismatch.
+   * - E4
+     - A wake into low mode takes 2.45 us at ss_cold, and the bench woke only
+       into fast and boost.
+     - low
+     - The function bench wakes a third time, into low mode with boost high
+       (ignored), and ``wake_ns`` takes the longest wake.
+     - The function bench's ``wake_ns``, stated in the datasheet.
+
+Checked and found sound in that review: every function and settle row at the
+four corners, the measurement of the speeds and their windows, the operating
+points of every pin state, the boost ratio at nominal (2.02 to 2.10) and over
+0.7 to 1.3 uA of reference (1.97 to 2.11), changes between fast and boost
+(3 to 5 mV at out), power-down from boost (12.9 to 26.2 mV), from fast and from
+low. Not checked: the loop, gain, PSRR, noise, THD, headroom and supply benches,
+PSRR through the cascode's gate, mismatch other than the boost ratio, supply
+ramps, glitches on en, a missing reference current, and crossings other than
+ff_hot_1v62.

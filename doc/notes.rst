@@ -222,3 +222,88 @@ and 0.6 V, and the mirror and the driver follow the subthreshold law about
 their operating points. The worst error went from 46 to 12.1 % (ff_hot_1v62),
 and the falling step at tt now reads 74.6 ns (``signoff run
 signoff/thabu.toml``, model bench).
+
+Settling tail from the bias line
+--------------------------------
+
+Release 1 settled a fast step to 1 mV in 91 ns at tt on the extracted core but
+needed 231 ns (rise) and 211 ns (fall) to settle to 0.25 mV. Each 0.5 V edge of
+stage reached vbp through the gate-drain capacitance of the sixty load units
+and their drain metal (16.2 fF), vbp moved by 8.7 mV and recovered through the
+unit diode with a time constant near 110 ns, and every current source carried
+the kick to out as a 0.5 mV tail. On the schematic alone the kick was 4.6 mV
+and the 0.25 mV settling 155 ns (ngspice at tt, probe deck outside CI).
+
+The load now sits under a PMOS cascode (XM8). stage swings the cascode's drain
+and kicks its gate line, vbc, which moves the load's drains only by the
+cascode's own small signal and reaches the load current through its output
+conductance alone. On the schematic at tt the vbp kick fell to 2.2 mV and the
+0.25 mV settling to 99 and 95 ns, where the loop's own settling now sets it. A
+1 pF capacitor on vbc lowered the kick to 0.8 mV but did not shorten the
+settling, so none was added. A stage-to-vbp route still kicks vbp directly:
+30 fF of it gives 8.2 mV and 198 ns, so the drawn blocks and their routes must
+keep stage away from vbp.
+
+The first cascode was a regular-VT device whose gate sat 0.25 V under vbp,
+dropped by the reference current itself across 250 kohm. That held the drop
+equal in every speed, but it moved the iref pin down to the cascode's gate
+line, 0.18 V at ss_cold in fast mode and 0.14 V in boost, where a kit NMOS
+mirror sinking the reference lost 8 to 9 % of its current (review finding E2).
+The cascode is now a pfet_01v8_lvt with its gate on vbp at DC through
+100 kohm that carries no current. Its threshold, about 0.4 V under that of the
+load units, leaves the load 0.29 V or more past VDsat in every speed and corner
+(headroom bench), and the iref pin is vbp again. The resistor only keeps the
+gate line's kick off vbp: 50, 100 and 250 kohm gave 2.2, 2.2 and 2.0 mV at
+ff_hot_1v62 against 12 mV with the gate tied straight to vbp.
+
+Boost margin at opposite corners
+--------------------------------
+
+With release 1's driver (W 160 um, L 1 um) no boost Rz gave 55 degrees with
+margin at both ss_cold and ff_hot_1v62. A shorter boost Rz kept ss_cold, where
+the weak-inversion pair's gm1 grows by a third in the cold, and lost
+ff_hot_1v62 at 0.6 V out (53.7 degrees); a longer one did the opposite (36
+degrees at ss_cold at 0.35 V). The driver's 160 um2 gate put about 1.3 pF on
+first, so the pole of Rz with that capacitance sat near the boost crossover
+and undid most of the zero. The driver is now L 0.75 um (W 160 um, 120 um2),
+which moves that pole up by a third and lifts the boost margins at those two
+corners by 4 to 5 degrees, to 63 and 60 degrees on the schematic. The shorter
+driver costs open-loop gain, which the cascode mostly returns. Fast mode reads
+71.3 dB at tt against 71.7 dB before, and low mode 67.6 dB at ss_cold
+(schematic).
+
+W 120 um at L 0.75 um, tried first, left the pair 42 mV past VDsat at 0.1 V in
+and ff_hot_1v62 in boost, against its 50 mV row, and the driver 2 mV past its
+own VDsat at 0.1 V out at ff_hot. The driver's VGS at twice the current holds
+first, and so the pair's drain, higher. W 160 um brought them to 60 mV and
+10 mV (headroom bench, schematic).
+
+Cascode and the fast-mode zero
+------------------------------
+
+The cascode also hides the load array's drain capacitance from stage. The
+second pole rose, and with release 1's fast Rz of 7.2 kohm the zero sat under
+the crossover at ss_cold (high passives, cold gm). The fast loop there crossed
+at 28.5 MHz with 62 degrees, against 23.4 MHz and 74 degrees before, on the
+schematic. The fast Rz is now 6.5 kohm (XRB and XRF in series, w 0.69 um, a
+width that the kit's layout generator draws), and boost shorts XRB through
+three switches in series to leave 3.9 kohm, set from the boost crossover
+(``python -m thabu.size``). The boost margins at ss_cold and at ff_hot_1v62
+pull XRF in opposite directions. With two switches, 5, 5.5 and 6 um gave a
+worst boost margin of 56.3, 57.2 and 57.0 degrees (output stage extracted).
+The third switch (review finding E1) adds its on-resistance, which is highest
+at ss_cold, and 5.5 um then left 54.1 degrees there, so XRF is 5 um.
+
+Boost ignored in low mode
+-------------------------
+
+Toggling boost in low mode moved out by 3.8 mV at tt and 5.5 mV at ff_hot,
+because the boost Rz switch dumped its gate charge into tap. A third series
+switch on fast now keeps the boost switch between two open switches in low
+mode. The crossings then showed the falling edge of boost moving out by 2.2 mV
+at ff, 1.98 V, 85 C with high passives. Cut off on both sides, the two nodes
+around the boost switch took its whole channel charge on a few femtofarads,
+fell to -0.4 V, and the outer switches conducted from rmid and tap. Two PMOS
+gates on vdd (34 fF each) now hold those nodes within 0.1 V, and a probe deck
+at that crossing gives 0.002 mV. Row ``function_boost_ignored`` holds the move
+to 1 mV.

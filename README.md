@@ -1,30 +1,34 @@
 # THABU
 
-THABU is a two-speed input buffer for the SAR ADC of a SKY130 microcontroller.
+THABU is the input buffer for the SAR ADC of a SKY130 microcontroller.
 It is a unity-gain two-stage Miller amplifier on the 1.8 V core rail, which it
 shares with the CPU. In fast mode it settles a 0.5 V step to 1 mV within 250 ns
-into the 2 pF sampling capacitor. In low mode every current drops by ten for
-slow channels.
+into the 2 pF sampling capacitor. Boost runs every current at twice the fast
+value for a 2 MSPS channel (125 ns), and in low mode every current drops by ten
+for slow channels.
 
 Every current source is a PMOS on VDD biased from one line (vbp) whose
 capacitance is to VDD, and every gain node is referenced to VSS. Supply ripple
 then enters only through the drain conductance of the PMOS sources. The whole
-path runs near weak inversion, so the mode pin scales every current by ten
-while Cc stays fixed and only the nulling resistor is switched, which keeps the
-pole ratios of both modes alike.
+path runs near weak inversion, so the mode pins scale every current while Cc
+stays fixed and only the nulling resistor is switched, which keeps the pole
+ratios of every speed alike. The second stage's load sits under a low-VT PMOS
+cascode whose gate hangs on vbp through a resistor, so the output's swing no
+longer kicks vbp and the step settles to 0.25 mV (half an LSB of 12 bits)
+without a tail.
 
 ```
-            iref (1 uA)            en, fast
+            iref (1 uA)            en, fast, boost
                 |                     |
           +-----v------+       +------v-------+
-          | thabu_bias |<----->| thabu_switch |  enable chain, bank and Rz switches,
-          | PMOS bank  |  vbp  |              |  clamps, output switch
-          +-----+------+       +--+--------+--+
-                | vbp             |        |
-   inp --+------v------+  first  +v--------v--+       +--------------+  stage   +--------+
+          | thabu_bias |<----->| thabu_switch |  enable chain, bank, boost and Rz
+          | PMOS bank  |  vbp  |              |  switches, clamps, output switch
+          +--+------+--+       +--+--------+--+
+         vbp |      | vbc         |        |
+   inp --+---v------+--+  first  +v--------v--+       +--------------+  stage   +--------+
          | thabu_input |-------->| thabu_miller|<------| thabu_output |--------->| output |--+-- out
    inn --+ pfet_lvt pair|        | MIM Cc, Rz  |       | NMOS CS,     |          | switch |  |
-         | NMOS mirror |         +-------------+       | PMOS load    |          +--------+  |
+         | NMOS mirror |         +-------------+       | cascoded load|          +--------+  |
          +-------------+                               +--------------+  (in thabu_switch)  2 pF
 ```
 
@@ -40,16 +44,24 @@ pole ratios of both modes alike.
 | iref | input | 1 uA drawn out of this pin; the pin is the vbp line |
 | en | input | 1 enables, 0 powers down (CMOS level on vdd) |
 | fast | input | 1 selects fast mode, 0 low mode (CMOS level on vdd) |
+| boost | input | with fast at 1, 1 selects boost; ignored in low mode (CMOS level on vdd) |
+
+| en | fast | boost | speed | every current |
+|---|---|---|---|---|
+| 0 | x | x | off | none (the reference only) |
+| 1 | 0 | x | low | a tenth of fast |
+| 1 | 1 | 0 | fast | the unit diode carries the reference |
+| 1 | 1 | 1 | boost | twice fast, from a diode of two units in series |
 
 ## Blocks
 
 | block | file | ports |
 |---|---|---|
-| thabu_bias | `cells/thabu_bias.spice` | vdd vbp bank |
+| thabu_bias | `cells/thabu_bias.spice` | vdd vss vbp vbc bank stack |
 | thabu_input | `cells/thabu_input.spice` | vdd vss vbp inp inn first mirror |
-| thabu_output | `cells/thabu_output.spice` | vdd vss vbp first stage |
-| thabu_miller | `cells/thabu_miller.spice` | first stage rmid vss |
-| thabu_switch | `cells/thabu_switch.spice` | vdd vss en fast vbp bank first mirror rmid stage out |
+| thabu_output | `cells/thabu_output.spice` | vdd vss vbp vbc first stage |
+| thabu_miller | `cells/thabu_miller.spice` | first stage rmid tap vss |
+| thabu_switch | `cells/thabu_switch.spice` | vdd vss en fast boost vbp bank stack first mirror rmid tap stage out |
 
 The top level `cells/thabu.spice` joins the blocks and carries estimated loads
 for the routes between them. Each leaf is hand-written SPICE on the kit's
@@ -66,19 +78,22 @@ technology and draws its own wires. `make layout` writes `build/layout/CELL.gds`
 | block | contents | area | wiring |
 |---|---|---|---|
 | thabu_input | pair as two rows, ABBA over BAAB in units of two 15 um fingers, one dummy at each row end; twelve tail units in a row above with end dummies; mirror interdigitated in one row with end dummies; one n-well on vdd with its tap ring, one p-tap ring on vss | 1457 um2 | 249 fF |
-| thabu_output | driver's eight fingers in one row with end dummies in a p-tap ring on vss; sixty load units as 6 x 10 inside a ring of dummy units, one n-well on vdd | 1295 um2 | 198 fF |
+| thabu_output | driver's eight fingers in one row with end dummies in a p-tap ring on vss; the cascode's eight fingers in a row with end dummies; sixty load units as 6 x 10 inside a ring of dummy units; one n-well on vdd for cascode and load | 1592 um2 | 250 fF |
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of
 `signoff run signoff/thabu_input.toml` and `signoff/thabu_output.toml`. Every
 dummy has all its terminals on one supply, so LVS drops it. Only the mirror's
 ring and the driver's ring tap the substrate, and both are vss.
 
-The extraction puts 21.3 fF on first inside the input stage and 21.9 fF inside
-the output stage, 31.7 fF on mirror, 63.4 fF on stage and 71.7 fF on vbp (60.5
-of it among the load units). In `cells/thabu.spice` the loads on vbp, mirror
-and stage now stand only for the routes between blocks (10, 5 and 10 fF at
-about 0.1 fF/um). The loads on first (10 fF), out (30 fF) and rmid (5 fF) stay,
-since those nets run between undrawn blocks or to the pin.
+The extraction puts 21.3 fF on first inside the input stage and 17.2 fF inside
+the output stage, 31.7 fF on mirror, 23.5 fF on stage, 10.6 fF on vbc and
+60.5 fF on vbp among the load units. The cascode's row stands between stage and
+the load array, so stage has no coupling to vbp at all. The load array's
+16.2 fF to vbp now sits on the cascode's source (load), which barely moves. In
+`cells/thabu.spice` the loads on vbp, vbc, mirror and stage stand only for the
+routes between blocks (10, 5, 5 and 10 fF at about 0.1 fF/um). The loads on
+first (10 fF), out (30 fF), rmid and tap (5 fF each) stay, since those nets run
+between undrawn blocks or to the pin.
 
 ![Input stage](doc/layout_thabu_input.png) ![Output stage](doc/layout_thabu_output.png)
 
@@ -102,54 +117,75 @@ the timing figures and the model's figures at every corner.
 
 | row | limit | tt | worst | source |
 |---|---|---|---|---|
-| function_tt | at most 250 ns | 90.85 ns | 90.85 ns (tt) | extracted core |
-| function | at most 250 ns | 90.85 ns | 106.6 ns (ss_cold) | extracted core |
-| settle_rise | at most 250 ns | 90.81 ns | 106.6 ns (ss_cold) | extracted core |
-| settle_fall | at most 250 ns | 78.45 ns | 93.59 ns (ss_cold) | extracted core |
-| gain_fast | at least 66 dB | 71.7 dB | 70.98 dB (ff_hot_1v62) | extracted core |
-| gain_low | at least 66 dB | 68.43 dB | 67.45 dB (ss_cold) | extracted core |
-| ugb_fast | at least 8 MHz | 16.12 MHz | 13.96 MHz (ff_hot_1v62) | extracted core |
-| ugb_low | at least 0.5 MHz | 1.853 MHz | 1.752 MHz (ff_hot_1v62) | extracted core |
-| pm_fast | at least 55 deg | 71.13 deg | 62.21 deg (ff_hot_1v62) | extracted core |
-| pm_low | at least 55 deg | 77.22 deg | 68.35 deg (ff_hot_1v62) | extracted core |
-| psrr_10k | at least 55 dB | 73.79 dB | 72.96 dB (ss_cold) | extracted core |
-| psrr_1m | at least 15 dB | 33.56 dB | 32.84 dB (ss_cold) | extracted core |
-| offset_sigma | at most 3 mV | 1.316 mV | 1.316 mV (tt, sigma of 30 samples) | extracted core |
-| idd_fast | at most 140 uA | 73.51 uA | 73.51 uA (tt) | extracted core |
-| idd_low | at most 14 uA | 8.306 uA | 8.306 uA (tt) | extracted core |
-| model_settle | at most 15 % | 6.886 % | 12.14 % (ff_hot_1v62) | model against extracted core |
-| noise (stretch) | at most 40 nV/rtHz | 28.16 nV/rtHz | 33.66 nV/rtHz (ff_hot_1v62) | extracted core |
-| thd (stretch) | at most -60 dBc | -87.94 dBc | -87.94 dBc (tt) | extracted core |
-| function_low_settle (project) | at most 2500 ns | 786 ns | 959.1 ns (ss_cold) | extracted core |
-| function_track (project) | at most 5 mV | 0.2375 mV | 0.4987 mV (ff_hot_1v62) | extracted core |
-| function_low_track (project) | at most 5 mV | 0.3105 mV | 0.4008 mV (ss_cold) | extracted core |
-| ugb_fast_0v1 (project) | at least 8 MHz | 12.3 MHz | 9.995 MHz (ff_hot_1v62) | extracted core |
-| ugb_low_0v1 (project) | at least 0.5 MHz | 1.671 MHz | 1.531 MHz (ff_hot_1v62) | extracted core |
-| pm_fast_0v6 (project) | at least 55 deg | 70.53 deg | 60.77 deg (ff_hot_1v62) | extracted core |
-| pm_low_0v6 (project) | at least 55 deg | 76.95 deg | 67.96 deg (ff_hot_1v62) | extracted core |
-| pd_jump (project) | at most 30 mV | 15.34 mV | 21.35 mV (ff_hot) | extracted core |
-| headroom_pair (project) | at least 50 mV | 218.3 mV | 75.32 mV (ff_hot_1v62) | extracted core |
-| headroom (project) | at least 0 mV | 32.81 mV | 21.86 mV (ff_hot) | extracted core |
+| function_tt | at most 250 ns | 86.06 ns | 86.06 ns (tt) | extracted core |
+| function | at most 250 ns | 86.06 ns | 104.2 ns (ss_cold) | extracted core |
+| settle_rise | at most 250 ns | 86.05 ns | 104.2 ns (ss_cold) | extracted core |
+| settle_fall | at most 250 ns | 79.19 ns | 94.89 ns (ss_cold) | extracted core |
+| gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted core |
+| gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted core |
+| ugb_fast | at least 8 MHz | 16.29 MHz | 14.32 MHz (ff_hot_1v62) | extracted core |
+| ugb_low | at least 0.5 MHz | 1.876 MHz | 1.784 MHz (ff_hot_1v62) | extracted core |
+| pm_fast | at least 55 deg | 73.17 deg | 63.73 deg (ff_hot_1v62) | extracted core |
+| pm_low | at least 55 deg | 79.94 deg | 71.2 deg (ff_hot_1v62) | extracted core |
+| psrr_10k | at least 55 dB | 75.76 dB | 74 dB (ss_cold) | extracted core |
+| psrr_1m | at least 15 dB | 35.72 dB | 34.07 dB (ss_cold) | extracted core |
+| offset_sigma | at most 3 mV | 1.41 mV | 1.41 mV (tt, sigma of 30 samples) | extracted core |
+| idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted core |
+| idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted core |
+| model_settle | at most 15 % | 7.681 % | 7.681 % (tt) | model against extracted core |
+| noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted core |
+| thd (stretch) | at most -60 dBc | -88.93 dBc | -88.93 dBc (tt) | extracted core |
+| function_low_settle (project) | at most 2500 ns | 800.7 ns | 958.8 ns (ss_cold) | extracted core |
+| function_track (project) | at most 5 mV | 0.1422 mV | 0.2209 mV (ss_cold) | extracted core |
+| function_low_track (project) | at most 5 mV | 0.2426 mV | 0.425 mV (ss_cold) | extracted core |
+| ugb_fast_0v1 (project) | at least 8 MHz | 13.4 MHz | 11.03 MHz (ff_hot_1v62) | extracted core |
+| ugb_low_0v1 (project) | at least 0.5 MHz | 1.733 MHz | 1.598 MHz (ff_hot_1v62) | extracted core |
+| pm_fast_0v6 (project) | at least 55 deg | 72.52 deg | 62.28 deg (ff_hot_1v62) | extracted core |
+| pm_low_0v6 (project) | at least 55 deg | 79.8 deg | 70.93 deg (ff_hot_1v62) | extracted core |
+| pd_jump (project) | at most 30 mV | 19.35 mV | 26.69 mV (ff_hot) | extracted core |
+| headroom_pair (project) | at least 50 mV | 222.2 mV | 81.7 mV (ff_hot_1v62) | extracted core |
+| headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted core |
+| settle_boost_rise (project) | at most 125 ns | 46.59 ns | 56.74 ns (ss_cold) | extracted core |
+| settle_boost_fall (project) | at most 125 ns | 28.96 ns | 54.44 ns (ss_cold) | extracted core |
+| settle_fine_rise (project) | at most 150 ns | 94.26 ns | 117.3 ns (ss_cold) | extracted core |
+| settle_fine_fall (project) | at most 150 ns | 88.8 ns | 109.6 ns (ss_cold) | extracted core |
+| settle_boost_fine_rise (project) | at most 125 ns | 56.48 ns | 66.85 ns (ss_cold) | extracted core |
+| settle_boost_fine_fall (project) | at most 125 ns | 42.3 ns | 65.17 ns (ss_cold) | extracted core |
+| function_boost_settle (project) | at most 125 ns | 46.71 ns | 56.78 ns (ss_cold) | extracted core |
+| function_boost_track (project) | at most 5 mV | 0.09879 mV | 0.1868 mV (ff_hot) | extracted core |
+| function_boost_ignored (project) | at most 1 mV | 0.002093 mV | 0.002688 mV (ss_cold) | extracted core |
+| gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted core |
+| ugb_boost (project) | at least 16 MHz | 28.85 MHz | 24.59 MHz (ff_hot_1v62) | extracted core |
+| ugb_boost_0v1 (project) | at least 12 MHz | 21.98 MHz | 16.85 MHz (ff_hot_1v62) | extracted core |
+| pm_boost (project) | at least 55 deg | 68.26 deg | 58.35 deg (ss_cold) | extracted core |
+| pm_boost_0v1 (project) | at least 55 deg | 71.9 deg | 66.39 deg (ff_hot) | extracted core |
+| pm_boost_0v6 (project) | at least 55 deg | 67.32 deg | 57.41 deg (ff_hot_1v62) | extracted core |
+| idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted core |
+| boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted core |
+| headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.97 mV (ff_hot_1v62) | extracted core |
+| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.487 mV (ff_hot) | extracted core |
 
 <!-- end table -->
 
 The offset sigma is that of 30 fixed-seed mismatch samples at tt. The
 extracted pair is sixteen separate fingers, each with its own mismatch draw,
-so it reads lower than the schematic's two devices of eight fingers (1.62 mV
-in the run before the layout).
+so it reads lower than the schematic's two devices of eight fingers (2.37 mV
+from 30 samples of the present schematic, whose draws differ from those of the
+earlier circuit's 1.62 mV since the instances changed).
 
 The drawn blocks are judged alone as well. `signoff run signoff/thabu_input.toml`
 holds the first stage's transconductance at 0.35 V in with the driver as its load
 (102.6 uS at tt, 94.8 uS worst at ff_hot, at least 50.3 uS for the 8 MHz row),
 and `signoff run signoff/thabu_output.toml` holds the second stage's gain at
-0.35 V out under the Miller network, output switch and 2 pF (37.3 dB at tt,
-37.0 dB worst at ss_cold, at least 26 dB). Both end SIGNOFF PASS with zero DRC
+0.35 V out under the Miller network, output switch and 2 pF (36.9 dB at tt,
+36.7 dB worst at ff_hot, at least 26 dB). Both end SIGNOFF PASS with zero DRC
 errors in Magic and KLayout and an LVS match.
 
 `make crossings` runs the short benches at seven more crossings of the ranges
 on the extracted core and records every row in `doc/crossings.txt`, where all
-are met. The least margins there are 9.3 MHz at 0.1 V out (ff, 1.98 V, 85 C,
-high passives) and 67.1 dB of low-mode gain (ff, 1.62 V, -40 C).
+are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
+-40 C), 61.7 degrees in boost at 0.6 V out (tt with low passives) and 10.2 MHz
+in fast mode at 0.1 V out (ff, 1.98 V, 85 C, high passives).
 
 ## Model
 
@@ -159,27 +195,35 @@ rejection. Its bench (`python3 -m thabu.model bench`, the `model` bench of
 the drawn blocks extracted: the follower built from its blocks with each of
 inp, mirror, first, stage and out held for AC in turn, the Miller branch, and
 the input stage's noise. From these it takes the small-signal parameters of
-each node at 0.1, 0.35 and 0.6 V, integrates the node equations of a step with
-the pair and mirror in weak inversion, and compares the settling time with the
-transistor step that it simulates in the same run. A rising step uses the
-loop at 0.6 V and a falling one the loop at 0.1 V. The driver's gate-drain
-capacitance and the stage's conductance follow the stage voltage between the
-three levels, since both grow as the driver nears triode at the bottom of the
-range.
+each node at 0.1, 0.35 and 0.6 V, integrates the node equations of a step, and
+compares the settling time with the transistor step that it simulates in the
+same run. The pair, the mirror and the driver follow the charge-based
+(EKV) law from weak into moderate inversion, each with its slope factor from
+a deck that sweeps a copy of the device at its operating point. Their
+gate-to-drain couplings are taken one way, as the held-node admittances show
+them, and the channel charge that a device gives up follows its current. A
+rising step uses the loop at 0.6 V and a falling one the loop at 0.1 V. The
+driver's gate-drain capacitance and the stage's conductance follow the stage
+voltage between the three levels, since both grow as the driver nears triode
+at the bottom of the range. The model covers fast mode; boost is not in it yet.
 
-The model's settling agrees with the transistors within 6.9 % at tt, 5.6 % at
-ss_cold, 11.2 % at ff_hot and 12.1 % at ff_hot_1v62 (row model_settle, at most
-15 %). At the four corners its PSRR is within 0.02 dB of the psrr bench, its
-unity-gain frequency within 0.7 MHz and its phase margin within 0.3 degree of
-the loop bench at 0.35 V, and its noise within 9 % of the noise bench. Its
-offset sigma (1.66 mV) is 0.35 mV above that of the 30 samples. The datasheet
-holds its figures at every corner.
+The model's settling agrees with the transistors within 7.7 % at tt, 6.6 % at
+ss_cold, 5.2 % at ff_hot and 6.5 % at ff_hot_1v62 (row model_settle, at most
+15 %, `signoff run signoff/thabu.toml`). At the four corners its PSRR is within
+0.05 dB of the psrr bench, its unity-gain frequency within 0.6 MHz and its
+phase margin within 0.6 degree of the loop bench at 0.35 V, and its noise
+within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
+only) is 0.25 mV above that of the 30 samples. The datasheet holds its figures
+at every corner.
 
 ## Long sweeps
 
 `make sweeps` runs what is too long for CI on the extracted core and records
 each result, failures included, in `doc/sweeps/` with the command that made it.
-The last run recorded no failure. At tt:
+The records in `doc/sweeps/` were made on the circuit before the boost speed and
+the cascode (two speeds, load without cascode, driver L 1 um) and have not been
+run again on the present circuit, so they describe that circuit only. That run
+recorded no failure. At tt:
 
 - Over 1.62 to 1.98 V and -40 to 85 C, fast-mode settling stays between 72 and
   91 ns, the unity-gain frequency between 14.1 and 20.8 MHz (9.98 MHz at 0.1 V
@@ -218,7 +262,8 @@ line is the verdict, and only SIGNOFF PASS is signed off. While open items
 remain it ends with SIGNOFF OPEN.
 
 Each configuration plants its own faults in a copy of the project: a switched
-Rz short and a plain enable inverter in thabu.toml, and a tail row whose vbp bar
+Rz short, a plain enable inverter, a bias diode of two units and a boost tap at
+the capacitor's end of the Rz string in thabu.toml, and a tail row whose vbp bar
 runs over the end dummies in thabu_input.toml (`tests/faults/`).
 
 ## Use

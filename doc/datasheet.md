@@ -5,31 +5,35 @@
 THABU is the input buffer of the SAR ADC on the SKY130 microcontroller. It is a
 unity-gain two-stage Miller amplifier on the 1.8 V core rail, which it shares
 with the CPU. In fast mode it settles a 0.5 V step to within 1 mV in about
-100 ns into the 2 pF sampling capacitor, where 250 ns is allowed. In low mode
-every current is a tenth, for slow channels, and the settling time grows about
-tenfold. A power-down pin cuts the supply current to the 1 uA reference.
+100 ns into the 2 pF sampling capacitor, where 250 ns is allowed, and to
+within 0.25 mV (half an LSB of 12 bits) in under 120 ns. Boost runs every
+current at twice the fast value and settles the same step in under 60 ns, for
+a 2 MSPS channel. In low mode every current is a tenth, for slow channels, and
+the settling time grows about tenfold. A power-down pin cuts the supply current
+to the 1 uA reference.
 
 Every current source is a PMOS on VDD biased from one line (vbp), and every gain
 node is referenced to VSS. Supply ripple enters only through the drain
 conductance of the PMOS sources, and the loop gain suppresses it. The whole
-path runs near weak inversion, so the mode pin scales every current by ten
-while the Miller capacitor stays the same and only the nulling resistor is
-switched.
+path runs near weak inversion, so the mode pins scale every current while the
+Miller capacitor stays the same and only the nulling resistor is switched. The
+second stage's load sits under a low-VT cascode, so the output's swing does not
+reach the bias line and the settling has no slow tail.
 
 ## Block diagram
 
 ```
-            iref (1 uA)            en, fast
+            iref (1 uA)            en, fast, boost
                 |                     |
           +-----v------+       +------v-------+
-          | thabu_bias |<----->| thabu_switch |  enable chain, bank and Rz switches,
-          | PMOS bank  |  vbp  |              |  clamps, output switch
-          +-----+------+       +--+--------+--+
-                | vbp             |        |
-   inp --+------v------+  first  +v--------v--+       +--------------+  stage   +--------+
+          | thabu_bias |<----->| thabu_switch |  enable chain, bank, boost and Rz
+          | PMOS bank  |  vbp  |              |  switches, clamps, output switch
+          +--+------+--+       +--+--------+--+
+         vbp |      | vbc         |        |
+   inp --+---v------+--+  first  +v--------v--+       +--------------+  stage   +--------+
          | thabu_input |-------->| thabu_miller|<------| thabu_output |--------->| output |--+-- out
    inn --+ pfet_lvt pair|        | MIM Cc, Rz  |       | NMOS CS,     |          | switch |  |
-         | NMOS mirror |         +-------------+       | PMOS load    |          +--------+  |
+         | NMOS mirror |         +-------------+       | cascoded load|          +--------+  |
          +-------------+                               +--------------+  (in thabu_switch)  2 pF
 ```
 
@@ -48,17 +52,21 @@ bias bank, the Miller network and the switches are schematic.
 | iref | input | 1 uA drawn out of this pin; the pin is the vbp line |
 | en | input | 1 enables, 0 powers down (CMOS level on vdd) |
 | fast | input | 1 selects fast mode, 0 low mode (CMOS level on vdd) |
+| boost | input | with fast at 1, 1 selects boost; ignored in low mode (CMOS level on vdd) |
 
 ## Modes
 
-| en | fast | mode | supply current at tt | settling of a 0.5 V step at tt |
-|---|---|---|---|---|
-| 1 | 1 | fast | 73.5 uA | 91 ns rising, 78 ns falling |
-| 1 | 0 | low | 8.3 uA | 786 ns rising, 679 ns falling |
-| 0 | x | power-down | 1.0 uA (the reference) | out floats on the sampling capacitor |
+| en | fast | boost | speed | supply current at tt | settling of a 0.5 V step to 1 mV at tt |
+|---|---|---|---|---|---|
+| 1 | 1 | 1 | boost | 150 uA | 47 ns rising, 29 ns falling |
+| 1 | 1 | 0 | fast | 72.8 uA | 86 ns rising, 79 ns falling |
+| 1 | 0 | x | low | 8.1 uA | 801 ns rising, 697 ns falling |
+| 0 | x | x | power-down | 1.0 uA (the reference) | out floats on the sampling capacitor |
 
-The figures come from the function bench of `signoff run signoff/thabu.toml`
-at tt, with the core extracted.
+The figures come from the supply, settle and function benches of
+`signoff run signoff/thabu.toml` at tt, with the core extracted. In boost the
+supply current less the reference is 2.03 to 2.11 times that of fast mode over
+the corners (row boost_ratio).
 
 ## Operating conditions
 
@@ -69,12 +77,12 @@ at tt, with the core extracted.
 | input range, inp | 0.1 | 0.6 | V |
 | load at out | | 2 | pF |
 | source resistance at inp | | 10 | kohm |
-| reference current out of iref | 0.7 | 1.3 | uA |
+| reference current out of iref | 1 | 1 | uA |
 
 The electrical characteristics below hold at 1 uA of reference current, a
-10 kohm source with 1 ns edges and a 2 pF load. The reference range is that of
-the long sweeps in `doc/sweeps/`, where the buffer still settles and stays
-stable; the specification covers only 1 uA.
+10 kohm source with 1 ns edges and a 2 pF load. The long sweep of the reference
+in `doc/sweeps/` (0.7 to 1.3 uA) was made on the circuit before the boost
+speed and the cascode and has not been run again.
 
 ## Electrical characteristics
 
@@ -90,34 +98,53 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 
 | row | condition | min | typ (tt) | max | limit | unit | source | corners |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 90.85 | 90.85 | 90.85 | at most 250 | ns | extracted core | tt |
-| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 90.85 | 90.85 | 106.6 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 90.81 | 90.81 | 106.6 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 78.45 | 78.45 | 93.59 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_fast | open-loop DC gain, fast mode, output at 0.35 V | 70.98 | 71.7 | 71.7 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_low | open-loop DC gain, low mode, output at 0.35 V | 67.45 | 68.43 | 68.53 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 13.96 | 16.12 | 21.47 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.752 | 1.853 | 1.875 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 62.21 | 71.13 | 73.61 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 68.35 | 77.22 | 85.1 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 72.96 | 73.79 | 74.45 | at least 55 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 32.84 | 33.56 | 34.12 | at least 15 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.316 | 1.316 | 1.316 | at most 3 | mV | extracted core | tt (sigma of 30 samples) |
-| idd_fast | current from VDD in fast mode, reference current included, from a transient | 73.51 | 73.51 | 73.51 | at most 140 | uA | extracted core | tt |
-| idd_low | current from VDD in low mode, reference current included, from a transient | 8.306 | 8.306 | 8.306 | at most 14 | uA | extracted core | tt |
-| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 5.612 | 6.886 | 12.14 | at most 15 | % | model against extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| noise (stretch) | input-referred noise at 100 kHz, fast mode, estimated from .noise | 22.16 | 28.16 | 33.66 | at most 40 | nV/rtHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| thd (stretch) | 0.4 Vpp at 10 kHz centred at 0.35 V, fast mode, unity gain | -87.94 | -87.94 | -87.94 | at most -60 | dBc | extracted core | tt |
-| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 736 | 786 | 959.1 | at most 2500 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.2375 | 0.2375 | 0.4987 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.2611 | 0.3105 | 0.4008 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 9.995 | 12.3 | 16.54 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.531 | 1.671 | 1.748 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 60.77 | 70.53 | 73.65 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 67.96 | 76.95 | 84.61 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pd_jump (project) | move of the held output at power-down from 0.1 V with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 10.55 | 15.34 | 21.35 | at most 30 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| headroom_pair (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, fast mode, two thermal voltages that keep its drain conductance low | 75.32 | 218.3 | 321 | at least 50 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| headroom (project) | least VDS less VDsat of pair, tail, mirror and driver at 0.1, 0.35 and 0.6 V in, fast mode | 21.86 | 32.81 | 47.28 | at least 0 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 86.06 | 86.06 | 86.06 | at most 250 | ns | extracted core | tt |
+| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 81.98 | 86.06 | 104.2 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 81.97 | 86.05 | 104.2 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 79.08 | 79.19 | 94.89 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_fast | open-loop DC gain, fast mode, output at 0.35 V | 70.61 | 71.33 | 71.33 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_low | open-loop DC gain, low mode, output at 0.35 V | 67.56 | 68.34 | 68.34 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 14.32 | 16.29 | 21.14 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.784 | 1.876 | 1.891 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 63.73 | 73.17 | 79.22 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 71.2 | 79.94 | 87.95 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74 | 75.76 | 77.1 | at least 55 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.07 | 35.72 | 36.94 | at least 15 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.41 | 1.41 | 1.41 | at most 3 | mV | extracted core | tt (sigma of 30 samples) |
+| idd_fast | current from VDD in fast mode, reference current included, from a transient | 72.83 | 72.83 | 72.83 | at most 140 | uA | extracted core | tt |
+| idd_low | current from VDD in low mode, reference current included, from a transient | 8.096 | 8.096 | 8.096 | at most 14 | uA | extracted core | tt |
+| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 5.197 | 7.681 | 7.681 | at most 15 | % | model against extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| noise (stretch) | input-referred noise at 100 kHz, fast mode, estimated from .noise | 21.96 | 27.99 | 33.5 | at most 40 | nV/rtHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| thd (stretch) | 0.4 Vpp at 10 kHz centred at 0.35 V, fast mode, unity gain | -88.93 | -88.93 | -88.93 | at most -60 | dBc | extracted core | tt |
+| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 663.1 | 800.7 | 958.8 | at most 2500 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.1251 | 0.1422 | 0.2209 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1376 | 0.2426 | 0.425 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 11.03 | 13.4 | 17.87 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.598 | 1.733 | 1.797 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 62.28 | 72.52 | 77.73 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 70.93 | 79.8 | 87.56 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 12.97 | 19.35 | 26.69 | at most 30 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| headroom_pair (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, fast mode, two thermal voltages that keep its drain conductance low | 81.7 | 222.2 | 321.8 | at least 50 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| headroom (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, fast mode | 26.82 | 37.29 | 50.78 | at least 0 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 46.59 | 46.59 | 56.74 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 28.96 | 28.96 | 54.44 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 86.36 | 94.26 | 117.3 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 88.8 | 88.8 | 109.6 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 56.48 | 56.48 | 66.85 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 42.3 | 42.3 | 65.17 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 46.71 | 46.71 | 56.78 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09879 | 0.09879 | 0.1868 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.002015 | 0.002093 | 0.002688 | at most 1 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_boost (project) | open-loop DC gain in boost, output at 0.35 V | 71.28 | 72.53 | 72.78 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_boost (project) | unity-gain frequency in boost at 0.35 V out, 2 pF load | 24.59 | 28.85 | 54.22 | at least 16 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 16.85 | 21.98 | 38.36 | at least 12 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 58.35 | 68.26 | 68.26 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 66.39 | 71.9 | 74.51 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 57.41 | 67.32 | 67.32 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| idd_boost (project) | current from VDD in boost, reference current included, from a transient | 150 | 150 | 150 | at most 160 | uA | extracted core | tt |
+| boost_ratio (project) | boost to fast supply current, the reference's 1 uA left out: the series diode of two units must make twice the unit current over corners | 2.028 | 2.074 | 2.106 | 1.9 to 2.2 |  | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| headroom_pair_boost (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, boost | 57.97 | 201.8 | 303.7 | at least 50 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| headroom_boost (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, boost | 9.487 | 21.69 | 38.15 | at least 0 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 
 Min and max are taken over every corner a row was run at, and typ is the value at tt. The corners are these.
 
@@ -136,43 +163,51 @@ samples of the long sweep are in `doc/sweeps/offset.txt`.
 
 ## Timing
 
-The function bench powers the buffer up, takes fast steps, switches to low
-mode and back, and powers it down, and prints these figures for the record.
+The function bench powers the buffer up, takes every change between low, fast
+and boost with steps in each speed, toggles boost in low mode, powers down from
+boost at 0.1 and at 0.6 V, and wakes into each speed. It prints these figures
+for the record.
 
 <!-- table: timing (generated by python -m thabu.datasheet from build/signoff/thabu/spec/values.csv; do not edit) -->
 
 | figure | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| wake_ns | en rising to out within 1 mV of its final value | 1197 | 1260 | 1362 | ns |
-| wake_peak_v | highest out while it wakes | 0.6377 | 0.892 | 0.892 | V |
-| recovery_ns | low to fast mode, vbp within 1 mV of its final value | 518 | 613.3 | 695.5 | ns |
-| glitch_mv | largest move of out at a mode change | 35.97 | 37.29 | 40.66 | mV |
-| pd_jump_mv | largest move of the held out at power-down | 10.55 | 15.34 | 21.35 | mV |
-| idd_off_ua | supply current powered down, the 1 uA reference included | 1.001 | 1.003 | 1.443 | uA |
+| wake_ns | en rising to out within 1 mV of its final value | 1379 | 1549 | 1814 | ns |
+| wake_peak_v | highest out while it wakes | 0.6806 | 0.7008 | 0.8332 | V |
+| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 585.5 | 695.4 | 796.2 | ns |
+| recovery_fast_low_ns | fast to low, the same | 267.5 | 326.1 | 363.9 | ns |
+| recovery_fast_boost_ns | fast to boost, the same | 553 | 656.2 | 748.9 | ns |
+| recovery_boost_fast_ns | boost to fast, the same | 379 | 453.2 | 523.8 | ns |
+| recovery_low_boost_ns | low to boost, the same | 819.8 | 964.1 | 1097 | ns |
+| recovery_boost_low_ns | boost to low, the same | 275.3 | 334.6 | 373.1 | ns |
+| recovery_ns | the longest of the six, the wait before a step after any change | 819.8 | 964.1 | 1097 | ns |
+| glitch_mv | largest move of out at a change of speed | 44.74 | 49.29 | 58.08 | mV |
+| pd_jump_mv | largest move of the held out over every power-down | 12.97 | 19.35 | 26.69 | mV |
+| idd_off_ua | supply current powered down, the 1 uA reference included | 1.003 | 1.005 | 1.444 | uA |
 
 <!-- end table -->
 
-While the buffer wakes, out can rise to about 0.9 V (wake_peak_v at tt) before
-it settles to the input.
+While the buffer wakes, out can rise to about 0.7 V (wake_peak_v at tt, 0.83 V
+at most) before it settles to the input.
 
 ## Application notes
 
 - The ADC must open its sampling switch before en falls. At power-down the
   output switch opens first and the held output moves by the power-down jump
-  above, at most about 21 mV, which the sample must not see.
-- out is valid only after the wake-up time (1.4 us at most) and after the
-  recovery time that follows a change from low to fast mode (0.7 us at most).
-  The output can overshoot while it wakes.
-- en and fast are CMOS levels on vdd and must be free of glitches. There is no
-  synchronisation and no logic beyond the inverters that make their
-  complements.
+  above, at most about 27 mV, which the sample must not see.
+- out is valid only after the wake-up time (1.8 us at most, the longest into
+  low mode) and after the recovery that follows a change of speed (1.1 us at
+  most, from low to boost). The output can overshoot while it wakes.
+- en, fast and boost are CMOS levels on vdd and must be free of glitches. There
+  is no synchronisation and no logic beyond the inverters that make their
+  complements. boost can change in low mode without moving out.
 - Every current, and with it the slew rate and the bandwidth, follows the
-  reference current. The long sweep of the reference (`doc/sweeps/iref.txt`)
-  gives the settling time and the unity-gain frequency between 0.7 and 1.3 uA.
-- Each mode change disturbs out by up to about 41 mV. A conversion must not
+  reference current, which is specified at 1 uA.
+- Each change into or out of low mode disturbs out by up to about 58 mV, and a
+  change between fast and boost by a few millivolts. A conversion must not
   start until the output has settled again.
 - The buffer drives only capacitive loads. It sources at most the 60 uA of
-  its PMOS load.
+  its PMOS load (120 uA in boost).
 
 ## Model
 
@@ -186,18 +221,18 @@ holds the worse of the rising and falling errors to at most 15 %.
 
 | figure | condition | tt | ss_cold | ff_hot | ff_hot_1v62 | unit |
 |---|---|---|---|---|---|---|
-| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 97.06 | 112.6 | 95.11 | 99.13 | ns |
-| transistor_rise_ns | transistors, the same step in the same run | 90.81 | 106.6 | 92.09 | 95.41 | ns |
-| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 74.59 | 93.09 | 90.99 | 93.55 | ns |
-| transistor_fall_ns | transistors, the same step in the same run | 78.45 | 93.59 | 81.82 | 83.42 | ns |
-| settle_error_pct | worse of rise and fall against the transistors | 6.886 | 5.612 | 11.21 | 12.14 | % |
-| ugb_0v35_mhz | model loop gain at 0.35 V | 15.94 | 20.85 | 14.19 | 13.82 | MHz |
-| pm_0v35_deg | model loop gain at 0.35 V | 70.86 | 73.64 | 62.86 | 62.45 | deg |
-| psrr_10k_db | model, at 10 kHz | 73.8 | 72.95 | 74.47 | 73.85 | dB |
-| psrr_1m_db | model, at 1 MHz | 33.56 | 32.85 | 34.11 | 33.53 | dB |
-| offset_sigma_mv | model, from the kit's mismatch coefficients | 1.665 | 1.645 | 1.648 | 1.665 | mV |
-| offset_systematic_mv | follower at 0.35 V, no mismatch | 0.1053 | 0.1517 | 0.06174 | 0.06587 | mV |
-| noise_100k_nv | model, at 100 kHz | 27.15 | 23.3 | 30.02 | 30.57 | nV/rtHz |
+| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 86.81 | 105.5 | 78.11 | 81.83 | ns |
+| transistor_rise_ns | transistors, the same step in the same run | 86.05 | 104.2 | 81.97 | 85.26 | ns |
+| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 85.27 | 101.1 | 83.19 | 84.92 | ns |
+| transistor_fall_ns | transistors, the same step in the same run | 79.19 | 94.89 | 79.08 | 79.72 | ns |
+| settle_error_pct | worse of rise and fall against the transistors | 7.681 | 6.552 | 5.197 | 6.515 | % |
+| ugb_0v35_mhz | model loop gain at 0.35 V | 16.52 | 21.65 | 14.82 | 14.5 | MHz |
+| pm_0v35_deg | model loop gain at 0.35 V | 73.44 | 78.72 | 64.54 | 64.23 | deg |
+| psrr_10k_db | model, at 10 kHz | 75.79 | 74.05 | 77.13 | 76.25 | dB |
+| psrr_1m_db | model, at 1 MHz | 35.74 | 34.09 | 36.96 | 36.06 | dB |
+| offset_sigma_mv | model, from the kit's mismatch coefficients | 1.664 | 1.643 | 1.648 | 1.665 | mV |
+| offset_systematic_mv | follower at 0.35 V, no mismatch | 0.02072 | 0.1223 | -0.08202 | -0.07577 | mV |
+| noise_100k_nv | model, at 100 kHz | 26.99 | 23.08 | 29.9 | 30.42 | nV/rtHz |
 
 <!-- end table -->
 
@@ -220,9 +255,9 @@ extracted.
 
 The input stage holds the pair as two rows in common centroid, the tail units
 and the mirror interdigitated, each with end dummies, in an n-well on vdd. The
-output stage holds the driver's eight fingers and sixty load units inside a
-ring of dummy units. `make layout` builds both from their Magic scripts and
-`make layout-plots` draws them.
+output stage holds the driver's eight fingers, the cascode's eight fingers and
+sixty load units inside a ring of dummy units. `make layout` builds both from
+their Magic scripts and `make layout-plots` draws them.
 
 ![Input stage](layout_thabu_input.png)
 ![Output stage](layout_thabu_output.png)
