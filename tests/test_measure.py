@@ -331,6 +331,28 @@ def test_function_fast_low_and_boost(first, second):
     assert figures["boost_track_mv"] == pytest.approx(0.5, abs=0.01)
 
 
+def test_track_is_taken_against_the_held_level_when_the_next_edge_has_begun():
+    # The simulator's first point of the next edge, 3 ps into it, is still within the
+    # level tolerance, so the window ends there with drive 1.5 mV on its way down.
+    t = np.sort(np.append(timeline(400 * NS), 300.003 * NS))
+    drive = ramps(t, LOW, [(100 * NS, HIGH), (300 * NS, LOW)])
+    out = single_pole(t, LOW, [(100.5 * NS, HIGH + 0.3e-3, 10 * NS), (300.5 * NS, LOW, 10 * NS)])
+    (edge, end), _ = measure.drive_windows(t, drive)
+    assert end == pytest.approx(300.003 * NS)
+    assert HIGH - measure.value_at(t, drive, end) == pytest.approx(1.5e-3, rel=1e-3)
+    step = measure.measure_step(t, drive, out, edge, end)
+    assert step.track == pytest.approx(0.3e-3, abs=0.01e-3)                            # not 1.8 mV
+
+
+def test_held_level_is_the_median_over_the_span():
+    t = np.arange(11.0)
+    values = np.array([5.0] * 10 + [9.0])
+    assert measure.held_level(t, values, 2.0, 10.0) == 5.0
+    assert measure.held_level(t, values, 10.0, 10.0) == 9.0
+    # a span between two samples takes the value interpolated at its end
+    assert measure.held_level(t, values, 9.25, 9.75) == pytest.approx(8.0)
+
+
 def test_boost_in_low_mode_leaves_the_steps_low():
     t, drive, out, fast, en, boost = function_waveforms()
     speeds = [(int(edge.time / NS), speed) for edge, _, speed in measure.speed_edges(t, drive, fast, en, boost)]

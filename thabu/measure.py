@@ -8,6 +8,7 @@ BAND = 1e-3                 # settling band, V
 FINE_BAND = 0.25e-3         # half an LSB of a 12-bit converter on 1.8 V
 UNSETTLED_FRACTION = 0.9    # settling later than this fraction of the window fails
 LEVEL_TOLERANCE = 0.01      # fraction of a signal's swing still counted as "at a level"
+HELD_FRACTION = 0.1         # last part of a window over which the drive's level is taken
 RANGE_TOLERANCE = 1e-6      # relative slack on the frequency range (printed digits)
 PSRR_FREQUENCIES = (("at_10k_db", 1e4), ("at_1m_db", 1e6))
 
@@ -200,10 +201,25 @@ def settling_time(time, out, t_edge, t_end, band=BAND):
     return float(t_last_out - t_edge)
 
 
+def held_level(time, values, t_from, t_to):
+    """The level that values hold over [t_from, t_to], the median of the samples there.
+
+    A window ends at the first sample of the next change that is still within
+    LEVEL_TOLERANCE of the level, so the drive may already have moved by a few
+    millivolts there. One or two such samples do not move the median.
+    """
+    time = np.asarray(time, dtype=float)
+    inside = (time >= t_from) & (time <= t_to)
+    if not np.any(inside):
+        return value_at(time, values, t_to)
+    return float(np.median(np.asarray(values, dtype=float)[inside]))
+
+
 def measure_step(time, drive, out, edge, end, band=BAND):
     """Settling time and tracking error of one edge whose window ends at ``end``."""
     settling = settling_time(time, out, edge.time, end, band)
-    track = abs(value_at(time, out, end) - value_at(time, drive, end))
+    level = held_level(time, drive, end - HELD_FRACTION * (end - edge.time), end)
+    track = abs(value_at(time, out, end) - level)
     return Step(edge, end, settling, track)
 
 
