@@ -95,11 +95,21 @@ def test_corners_and_rows_follow_the_include_first():
     config = datasheet.load_config(CONFIG, ROOT)
     assert [corner.name for corner in config.corners] == ["tt", "ss_cold", "ff_hot", "ff_hot_1v62"]
     assert [spec.name for spec in config.specs][0] == "settle_rise"
-    assert [spec.name for spec in config.specs][-1] == "headroom_pair"
+    assert [spec.name for spec in config.specs][-2] == "headroom_pair"
+    assert [spec.name for spec in config.specs][-1] == "pm_boost_mismatch"
     assert config.drawn == ["thabu_input", "thabu_output"]
 
 
 # MIN, TYP AND MAX
+
+def test_a_row_without_tt_says_so_and_takes_its_worst_sample():
+    rows, electrical, results = built()
+    cells = table_line(electrical, "pm_boost_mismatch (project)")
+    assert cells[2:5] == ["58.75", "not run at tt", "72.5"]
+    assert "ss_cold (2 samples), ff_hot_1v62 (2 samples)" in cells[8]
+    assert table_line(results, "pm_boost_mismatch (project)")[2:4] == [
+        "not run at tt", "58.75 deg (ff_hot_1v62 sample 1)"]
+
 
 @pytest.mark.parametrize("name, low, typ, high", [
     ("settle_rise", "88.25", "95", "110.5"),       # least and greatest in the middle of the file

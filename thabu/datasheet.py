@@ -16,6 +16,7 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 END_MARKER = "<!-- end table -->"
 NOT_RUN = "not run"
+NOT_AT_TYPICAL = "not run at tt"
 
 
 class DatasheetError(Exception):
@@ -273,7 +274,7 @@ def electrical_table(rows, config):
             numbers = [value.value for value in row.values]
             middle = typical(row)
             low, high = number(min(numbers)), number(max(numbers))
-            typ = number(middle) if middle is not None else ""
+            typ = number(middle) if middle is not None else NOT_AT_TYPICAL
         lines.append([row_label(row.spec), row.spec.about, low, typ, high, limit_text(row.spec), row.spec.unit,
                       row.source, coverage(row)])
     table = _table(["row", "condition", "min", "typ (tt)", "max", "limit", "unit", "source", "corners"], lines)
@@ -295,7 +296,7 @@ def results_table(rows):
             typ_text = worst_text = NOT_RUN
         else:
             middle = typical(row)
-            typ_text = f"{number(middle)} {unit}" if middle is not None else ""
+            typ_text = f"{number(middle)} {unit}" if middle is not None else NOT_AT_TYPICAL
             least = worst(row)
             worst_text = f"{number(least.value)} {unit} ({least.where})"
         lines.append([row_label(row.spec), limit_text(row.spec, unit), typ_text, worst_text, row.source])

@@ -26,3 +26,13 @@ figure = "headroom.pair_margin_mv"
 min = 50
 unit = "mV"
 about = "least VSD less VDsat of the input pair"
+
+[[spec]]
+name = "pm_boost_mismatch"
+figure = "loop.pm_boost_deg"
+min = 55
+unit = "deg"
+samples = 2
+corners = ["ss_cold", "ff_hot_1v62"]
+reason = "mismatch at the two corners of least margin"
+about = "phase margin in boost over mismatch samples"
