@@ -1,6 +1,6 @@
 * THABU loop: loop gain of the follower by double injection, boost, fast and low
 .include cells/thabu.spice
-.param iref=1u
+.param iref=1u load_side=31.6
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -9,7 +9,8 @@ Vboost boost 0 {vdd}
 Iref iref 0 {iref}
 Vdrive drive 0 0.35
 Rsource drive inp 10k
-XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 2 pF. With --at load_side=5 it is about 50 fF, as with the sampling switch open.
+XCload out 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
 Xdut vdd 0 inp inn out iref en fast boost thabu
 
 * probe: breaks the loop between out and inn for AC only
@@ -49,20 +50,28 @@ foreach speed 2 1 0
     meas ac phase_at find tphase at=crossing
     let ugb = crossing/1e6
     let pm = 180 + phase_at
+
+    * gain margin where the phase first reaches -180 degrees
+    meas ac turn when tphase=-180
+    meas ac mag_at find tmag at=turn
+    let margin = -db(mag_at)
     if $level = 0.35
       set wr_singlescale
       set wr_vecnames
       wrdata loop_{$mode}.dat tmag tphase
       echo "ugb_{$mode}_mhz = $&ugb"
       echo "pm_{$mode}_deg = $&pm"
+      echo "gain_margin_{$mode}_db = $&margin"
     end
     if $level = 0.1
       echo "ugb_{$mode}_0v1_mhz = $&ugb"
       echo "pm_{$mode}_0v1_deg = $&pm"
+      echo "gain_margin_{$mode}_0v1_db = $&margin"
     end
     if $level = 0.6
       echo "ugb_{$mode}_0v6_mhz = $&ugb"
       echo "pm_{$mode}_0v6_deg = $&pm"
+      echo "gain_margin_{$mode}_0v6_db = $&margin"
     end
   end
 end

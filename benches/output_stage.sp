@@ -10,7 +10,7 @@ Xdut vdd 0 vbp vbc first stage thabu_output
 * LOAD
 * Miller network with the fast-mode Rz switch closed, then the output switch into the sampling capacitor
 Xmiller first stage rmid tap 0 thabu_miller
-XNR first vdd rmid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XNR first vdd rmid 0 sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO stage vdd out 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

@@ -27,9 +27,12 @@ XNB bank fastb vbp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XPB bank fast vbp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, carries the bank's 0.9 uA in parallel with XNB
 XPK bank fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ minimum, holds the idle bank at vdd so its units carry no current
 
-* RZ SHORT
-* first sits near 0.5 V, where a PMOS half would never conduct
-XNR first fast rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 0.29 kohm at tt, part of the fast Rz
+* RZ SHORT AND TRACKING RZ
+* first sits near 0.5 V, where a PMOS half would never conduct.
+* XNR is also the part of Rz that follows the crossover. A native device's channel resistance
+* follows its mobility and rises with temperature as 1/gm of the weak-inversion pair does,
+* so the zero keeps its place against fu, where a poly Rz left it under the crossover in the cold.
+XNR first fast rmid vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2.0 kohm at tt, 1.9 at ss_cold, 2.5 at ff_hot_1v62; L 0.9 is the longest native bin
 
 * BOOST SWITCHES
 * Boost needs fast and boost both high, so the diode short is two PMOS in parallel and the
@@ -38,14 +41,14 @@ XNR first fast rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 
 * tap when boost toggles in low mode.
 XPS1 stack boost vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ under 1 mV of drop at 1 uA, so fast mode keeps its currents
 XPS2 stack fast vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XPS1, shorts the stack in low mode
-XNZ1 rmid fast zmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ as XNR; twice the width costs 2 deg of boost margin at ff_hot
-XNZ2 zmid boost zgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XNZ3 zgate fast tap vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XNZ1 rmid fast zmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74  $ 0.44 kohm at ss_cold, where the threshold is highest; W 8 leaves XNR two thirds of the boost Rz there
+XNZ2 zmid boost zgate vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XNZ3 zgate fast tap vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * In low mode zmid and zgate float. When boost falls there, XNZ2's channel charge drove
 * them to -0.4 V at ff_hot, XNZ1 and XNZ3 conducted and out moved by 2.4 mV; these gates
 * hold them within 0.1 V.
-XCZ1 vdd zmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 34 fF, ten times XNZ2's channel charge over its gate swing
+XCZ1 vdd zmid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 34 fF, five times XNZ2's channel charge over its gate swing
 XCZ2 vdd zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT SWITCH

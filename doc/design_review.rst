@@ -534,3 +534,93 @@ low. Not checked: the loop, gain, PSRR, noise, THD, headroom and supply benches,
 PSRR through the cascode's gate, mismatch other than the boost ratio, supply
 ramps, glitches on en, a missing reference current, and crossings other than
 ff_hot_1v62.
+
+Review of the boost compensation
+--------------------------------
+
+Finding B7 came from the review of the boost circuit as built. The mended
+compensation (the native device in Rz, Cc of 1.15 pF, the wider boost
+switches) was then read by a reviewer with no part in it, who ran the loop,
+settle, function, PSRR, noise and THD benches at the four corners, eleven more
+crossings of the ranges, 10 mV steps of a probe deck, operating points of the
+Rz devices, and the loop with the load open. The figures of V1 to V3 are from
+those runs, and the figures after each fix from the same decks on the circuit
+as it stands. V4 comes from the model runs made while Cc was chosen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B7
+     - Boost at ss_cold kept 7.1 dB of gain margin (9.0 dB at 0.6 V out), and
+       6 of 20 mismatch samples there fell under 55 degrees (49.5 worst). The
+       poly Rz put the zero under the crossover in the cold, where gm1 is
+       highest, and gm1 Rz set the loop gain above it.
+     - medium
+     - A native device (XNR) in series in fast and boost Rz, whose resistance
+       rises with temperature as 1/gm1 does, Cc of 1.15 pF and a smaller Rz.
+       Boost at ss_cold now keeps 13.6 dB, and its worst mismatch sample 70.8
+       degrees (see the notes).
+     - Rows ``gain_margin_fast``, ``gain_margin_low``, ``gain_margin_boost``
+       (each also at 0.1 and 0.6 V out) at every corner, and
+       ``pm_fast_mismatch``, ``pm_fast_0v6_mismatch``, ``pm_boost_mismatch``,
+       ``pm_boost_0v6_mismatch`` over 20 samples at ss_cold and ff_hot_1v62.
+   * - V1
+     - With the load open (a 5 um MIM, about 50 fF, as with the sampling
+       switch open) boost kept 9.7 dB of gain margin at ss_cold and 9.2 dB at
+       fs, 1.62 V, -40 C with high resistors and low capacitors, with 93
+       degrees of phase margin and no overshoot on a 10 mV step.
+     - low
+     - The wider boost switches (V2) raise it to 10.7 and 10.1 dB. Fast mode
+       with the load open keeps 10.4 and 10.1 dB. No row holds the open load,
+       since the loop there has over 80 degrees of phase margin.
+     - ``signoff sim signoff/thabu.toml loop --at load_side=5`` at any corner,
+       run by hand. Not in CI.
+   * - V2
+     - The three boost switches (nfet_01v8, W 4 um) read 0.89 kohm each at
+       ss_cold and 0.39 kohm at ff_hot_1v62, so the boost Rz was 3.3 kohm at
+       ss_cold against 3.0 kohm at ff_hot_1v62 and did not follow 1/gm1. The
+       netlist's comment said the native device was most of the boost Rz; at
+       ss_cold it was 37 % of it.
+     - low
+     - The switches are W 8 um (0.44 and 0.20 kohm), XNR went to W 2 um and
+       XRB to 7 um. XNR is now two thirds of the boost Rz at ss_cold and four
+       fifths at tt, and the comment says so.
+     - Row ``gain_margin_boost`` at ss_cold (13.6 dB, was 12.6 dB with the
+       narrow switches) and the boost phase margin rows at ff_hot.
+   * - V3
+     - Fast mode under mismatch at fs, 1.62 V, -40 C with high resistors and
+       low capacitors (20 samples): sample 4 kept 9.97 dB of gain margin,
+       11.5 dB nominal. Fast Rz is mostly poly (XRB), which follows the
+       resistor corner.
+     - low
+     - Not changed further. With the present Rz the worst sample there keeps
+       10.1 dB. The gain-margin rows are nominal, and the crossing is outside
+       the configuration.
+     - ``signoff sim`` of the loop bench at that crossing with 20 samples, run
+       by hand (10.1 dB). Not in CI.
+   * - V4
+     - model_settle at ff_hot_1v62 reads 13.9 % (limit 15 %), and designs next
+       to this one read 14 to 17 % at the ff corners. The falling step reaches
+       the 1 mV band at a plateau near 1.1 mV while vbp recovers from its
+       kick, and the model has no vbp (M2).
+     - medium
+     - Not fixed here. The row is met at every corner. The model needs vbp
+       before the row has margin at the ff corners.
+     - Row ``model_settle`` at every corner.
+
+Checked and found sound in that review: one 0 dB crossing and no peaking in
+any speed, level or corner, the first -180 degree point being the worst for
+gain margin, 10 mV steps at 0.1, 0.35 and 0.6 V with at most 6.1 % overshoot
+and no plateau near 1 mV or 0.25 mV, the native device off in low mode at every
+corner (88 Mohm or more, against XRL's 36.8 kohm), its on-resistance flat
+within 1 % over the signal range, power-down jumps of at most 26.8 mV, boost
+ignored in low mode (0.003 mV), PSRR, noise and THD at the four corners. Not
+checked: the native device drawn, mismatch at 0.1 V out and in low mode, the
+open load with mismatch, charge injection at speed changes other than fast to
+low.

@@ -307,3 +307,76 @@ fell to -0.4 V, and the outer switches conducted from rmid and tap. Two PMOS
 gates on vdd (34 fF each) now hold those nodes within 0.1 V, and a probe deck
 at that crossing gives 0.002 mV. Row ``function_boost_ignored`` holds the move
 to 1 mV.
+
+Boost gain margin in the cold
+-----------------------------
+
+The boost loop kept 58 degrees of phase margin at ss_cold but only 7.1 dB of
+gain margin (9.0 dB at 0.6 V out), and 6 of 20 mismatch samples there fell
+under 55 degrees, the worst at 49.5 (loop bench on the extracted core, review
+finding B7). Above the zero the Miller branch looks resistive, so the loop gain
+there is about gm1 Rz times the second stage's roll-off. In the cold the
+weak-inversion pair has its highest gm1, while the poly Rz is 24 % higher at
+ss_cold than at ff_hot_1v62 (high passives, and a small positive temperature
+coefficient). The zero sat under the crossover, the loop gain flattened from 15
+to 50 MHz, and the crossover moved up to 54 MHz, among the poles that turn the
+phase through -180 degrees near 100 MHz.
+
+No fixed Rz served both ends. With the boost resistor XRF at 3, 4, 5 (as built)
+and 6 um, the boost gain margin at ss_cold was 8.8, 7.9, 7.1 and 6.4 dB while
+the boost phase margin at ff_hot_1v62 and 0.6 V out was 54.2, 55.9, 57.4 and
+58.7 degrees. A wider output switch (20 and 40 um) lowered the gain margin,
+since its pole with the load is part of the roll-off. A shorter driver, a
+quarter of the mirror's area, 10 fF less on first and a larger Cc alone moved
+the cold gain margin by under 1 dB (schematic probes).
+
+Rz now has a part that rises with temperature as 1/gm1 does. XNR, the switch
+that shorts the low-mode resistor, is a native nfet_03v3_nvt of W 2 um and
+L 0.9 um with its gate on fast. Its threshold is near zero, so its channel
+resistance follows the mobility: 1.9 kohm at ss_cold, 2.0 at tt and
+2.5 kohm at ff_hot_1v62 in the follower at 0.35 V (operating points of the
+loop's deck). XNR sits in series in both fast and boost Rz, XRF is gone, and
+boost Rz is XNR with the three boost switches across XRB. A regular nfet_01v8
+tracks the wrong way in that place. Its threshold is highest at ss_cold, where
+the three boost switches of W 4 um read 0.89 kohm each against 0.39 kohm at
+ff_hot_1v62, and with them the boost Rz was 3.3 kohm at ss_cold against
+3.0 kohm at ff_hot_1v62 (review finding V2). At W 8 um they read 0.44 and
+0.20 kohm, which leaves XNR two thirds of the boost Rz at ss_cold and four
+fifths at tt. A chain of low-VT switches in place of the native device gave
+0.8 dB less gain margin at the same phase margin (schematic probe). With the
+tracking part the cold zero could move up, so Cc went from 1.0 to 1.15 pF and
+Rz down in proportion, which lowers gm1 Rz above the zero.
+
+Cc of 1.2 pF gave the most margin (boost gain margin 12.7 dB and phase margin
+61.5 degrees or more), but the model then missed model_settle with 20.4 % at
+ff_hot_1v62. The falling step's 1 mV time there comes at a plateau of the
+output near 1.1 mV, which lasts from 70 to 80 ns while vbp recovers from its
+3.4 mV kick, and the model has no vbp (finding M2). Cc of 1.1 pF left boost
+56.7 degrees at ff_hot and 0.6 V out. At 1.15 pF the circuit keeps the margins
+below, and the model reads 7.7, 6.5, 5.4 and 13.9 % at tt, ss_cold, ff_hot and
+ff_hot_1v62. That last figure is fragile. Designs next to this one (XRB
+0.5 um longer or shorter, Cc 2 % smaller, XNR 10 % wider) read 14 to 17 %
+at the ff corners, because which side of the band the plateau falls on moves
+the 1 mV time by 10 to 15 ns in the transistors and in the model alike. The
+model needs vbp before the row has real margin there.
+
+The loop bench now prints the gain margin of every speed at 0.1, 0.35 and
+0.6 V out, and rows hold it to 10 dB at every corner. Rows on the phase margin
+of fast and boost at 0.35 and 0.6 V out take 20 mismatch samples at ss_cold and
+at ff_hot_1v62. In ``signoff run signoff/thabu.toml`` the least gain margin is
+13.6 dB in boost and 13.0 dB in fast mode, both at ss_cold, and 17.2 dB in low
+mode. The least phase margin is 59.2 degrees in boost at ff_hot and 0.6 V out.
+The worst mismatch sample keeps 59.3 degrees in boost and 67.2 degrees in fast
+mode, both at ff_hot_1v62 and 0.6 V out.
+
+Tracking error at the end of a window
+-------------------------------------
+
+The first fast step of the function bench at tt read a tracking error of
+1.64 mV against 0.03 mV for the same step later in the run. Its window ends at
+the start of the next edge, which is the last sample still within 1 % of the
+drive's swing. The simulator had put a point 3 ps into that edge, where the
+drive had already moved by 1.7 mV, and the error was taken against the drive
+there. The error is now taken against the drive's level held over the last
+tenth of the window (the median of its samples), which one early sample of the
+next edge does not move.

@@ -111,17 +111,16 @@ def test_res_high_po_by_hand():
 def test_built_rz_and_cc():
     rz = size.built_rz()
     # w = 0.69 at 27 C: weff = 0.689 um, head = 345.8312 / 0.8448 = 409.365 ohm
-    #   XRF, l = 5: body = 325 x 5.247 / 0.689 = 2474.997 ohm x 0.998469 -> 2471.208 ohm
-    #   XRB, l = 6: body = 325 x 6.247 / 0.689 = 2946.698 ohm x 0.998469 -> 2942.186 ohm
-    assert rz["rf"] == pytest.approx(2880.573, abs=0.01)
-    assert rz["rb"] == pytest.approx(3351.551, abs=0.01)
-    # fast: XRF + XRB + (0.293 kohm // XRL) = 2880.57 + 3351.55 + 290.69
-    assert rz["fast"] == pytest.approx(6522.81, abs=0.05)
-    # boost: XRB under three switches in series, 879 ohm // 3351.55 = 696.37
-    assert rz["boost"] == pytest.approx(2880.57 + 696.37 + 290.69, abs=0.05)
-    assert rz["low"] == pytest.approx(2880.57 + 3351.55 + 36781.24, abs=0.05)
-    # cap_mim_m3_1 22.4 x 22.4 um: 2 fF/um2 x 22.55 x 22.55 um
-    assert size.mim_cap(22.4, 22.4) == pytest.approx(1.017005e-12, rel=1e-6)
+    #   XRB, l = 7: body = 325 x 7.247 / 0.689 = 3418.396 ohm x 0.998469 -> 3413.163 ohm
+    assert rz["rb"] == pytest.approx(3822.527, abs=0.01)
+    # XNR (2.018 kohm) // XRL (36781.24) = 1913.04
+    # fast: XRB + 1913.04
+    assert rz["fast"] == pytest.approx(3822.53 + 1913.04, abs=0.05)
+    # boost: XRB under three switches in series, 480 ohm // 3822.53 = 426.45
+    assert rz["boost"] == pytest.approx(426.45 + 1913.04, abs=0.05)
+    assert rz["low"] == pytest.approx(3822.53 + 36781.24, abs=0.05)
+    # cap_mim_m3_1 23.85 x 23.85 um: 2 fF/um2 x 24.0 x 24.0 um
+    assert size.mim_cap(23.85, 23.85) == pytest.approx(1.152e-12, rel=1e-6)
 
 
 def test_boost_rz_follows_the_crossover():
@@ -158,9 +157,19 @@ def netlist_instances():
 def test_netlists_hold_the_design():
     built = netlist_instances()
     for name in ("XM1", "XM2", "XM3", "XM4", "XMT", "XM6", "XM7", "XM8", "XMD", "XMS", "XMB",
-                 "XRF", "XRB", "XRL", "XRC"):
+                 "XRB", "XRL", "XRC"):
         assert name in built
     assert size.netlist_sizes(size.parts(size.procedure())) == built
+
+
+def test_switch_netlist_holds_the_tracking_rz():
+    line = next(line for line in (CELLS / "thabu_switch.spice").read_text().splitlines()
+                if line.startswith("XNR "))
+    tokens = line.split("$")[0].split()
+    params = dict(t.split("=", 1) for t in tokens if "=" in t)
+    track = size.TRACK
+    assert tokens[5] == "sky130_fd_pr__" + track.device
+    assert (params["w"], params["l"], params["nf"]) == (f"{track.w:g}", f"{track.l:g}", str(track.nf))
 
 
 def test_printed_rows_carry_netlist_sizes():

@@ -56,11 +56,15 @@ DRIVER_ALTERNATIVE = "nfet_01v8"
 # terms make a ten-finger device carry 8.9 uA where ten units carry 10.0.
 
 # MILLER NETWORK
-CC_MIM = (22.4, 22.4)  # cap_mim_m3_1 w, l
-RZ_BOOST = (0.69, 5.0)  # res_high_po w, l: XRF, in every speed
-RZ_FAST = (0.69, 6.0)  # XRB, shorted in boost
+# Cc is built 15 % above the procedure's, so that a smaller Rz gives the same zero and the
+# loop keeps its gain margin in the cold, where gm1 x Rz sets the loop gain above the zero.
+CC_MIM = (23.85, 23.85)  # cap_mim_m3_1 w, l
+RZ_FAST = (0.69, 7.0)  # res_high_po w, l: XRB, the fast Rz with XNR, shorted in boost
 RZ_LOW = (0.35, 36.0)  # XRL, shorted in fast mode and boost
-RZ_SWITCH = 293.0  # XNR on-resistance at tt, first near 0.48 V; XNZ1 to XNZ3 are the same device
+TRACK = Choice("nfet_03v3_nvt", 2.0, 0.9, 1,
+               "native device, its channel resistance follows 1/gm1 over temperature; L 0.9 is its longest bin")
+RZ_TRACK = 2018.0  # XNR on-resistance at tt in the follower at 0.35 V, in every speed but low
+RZ_SWITCH = 160.0  # XNZ1 to XNZ3, each, at tt in boost at 0.35 V
 RC_BIAS = (0.35, 100.0)  # XRC, no DC current: keeps the cascode gates' kick off vbp
 
 # KIT PASSIVES
@@ -74,9 +78,9 @@ DIFF_EXTENT = 0.29  # um, source or drain strip beside a gate, contact included
 # SCHEMATIC, TT
 # Typed in from a signoff tt run with every block schematic, as (fast, low).
 SCHEMATIC_TT = {
-    "gain_db": (71.3, 68.4),
-    "fu_mhz": (16.6, 1.90),
-    "idd_ua": (71.5, 7.97),
+    "gain_db": (71.3, 68.3),
+    "fu_mhz": (14.7, 1.70),
+    "idd_ua": (72.8, 8.10),
 }
 SCHEMATIC_TT_OFFSET_SIGMA = 2.37e-3  # 30 mismatch samples
 
@@ -193,13 +197,13 @@ def junctions(w: float, nf: int) -> dict:
 
 
 def built_rz() -> dict:
-    """The switched Rz: XRF in series with XRB and XRL. XNR shorts XRL in fast mode
-    and boost, and in boost XNZ1 to XNZ3 in series short XRB as well."""
-    rf, rb, rl = res_high_po(*RZ_BOOST), res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
-    short = parallel(RZ_SWITCH, rl)
-    return {"rf": rf, "rb": rb, "rl": rl,
-            "boost": rf + parallel(3 * RZ_SWITCH, rb) + short,
-            "fast": rf + rb + short, "low": rf + rb + rl}
+    """The switched Rz: XRB in series with XRL. XNR shorts XRL in fast mode and boost,
+    and in boost XNZ1 to XNZ3 in series short XRB as well."""
+    rb, rl = res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
+    short = parallel(RZ_TRACK, rl)
+    return {"rb": rb, "rl": rl,
+            "boost": parallel(3 * RZ_SWITCH, rb) + short,
+            "fast": rb + short, "low": rb + rl}
 
 
 def boost_rz(rz_fast: float, fu_fast: float, fu_boost: float) -> float:
@@ -292,9 +296,8 @@ def netlist_sizes(devices: dict) -> dict:
         values = {"w": f"{m.w:g}", "l": f"{m.l:g}", "nf": str(m.nf), "m": str(m.m)}
         for name in m.names:
             out[name] = ("sky130_fd_pr__" + m.device, values)
-    for name, device, (w, l) in (("XRF", "res_high_po", RZ_BOOST), ("XRB", "res_high_po", RZ_FAST),
-                                 ("XRL", "res_high_po", RZ_LOW), ("XRC", "res_high_po", RC_BIAS),
-                                 ("XCC", "cap_mim_m3_1", CC_MIM)):
+    for name, device, (w, l) in (("XRB", "res_high_po", RZ_FAST), ("XRL", "res_high_po", RZ_LOW),
+                                 ("XRC", "res_high_po", RC_BIAS), ("XCC", "cap_mim_m3_1", CC_MIM)):
         out[name] = ("sky130_fd_pr__" + device, {"w": f"{w:g}", "l": f"{l:g}"})
     return out
 
@@ -558,7 +561,7 @@ def report(d: Design) -> str:
         ["Rz, formula", f"{fast['rz_formula'] / 1e3:.2f} kohm",
          f"{low['rz_formula'] / 1e3:.1f} kohm", "", f"1/gm6 + 1/({ZERO_RATIO} gm1)"],
         ["Rz, built", f"{rz['fast'] / 1e3:.2f} kohm", f"{rz['low'] / 1e3:.1f} kohm", "",
-         "XRF + XRB + (XNR // XRL); XRF + XRB + XRL"],
+         "XRB + (XNR // XRL); XRB + XRL"],
         ["zero, built Rz", f"{fast['zero'] / 1e6:.1f} MHz", f"{low['zero'] / 1e6:.2f} MHz", "",
          "1 / (2 pi Cc (Rz - 1/gm6))"],
         ["zero/fu, built Rz", f"{fast['zero_fu']:.2f}", f"{low['zero_fu']:.2f}", "",
@@ -582,18 +585,20 @@ def report(d: Design) -> str:
          both(sch["idd_ua"], "uA"), "tail + second stage + 1 uA reference"],
     ]
     L.append(table(["figure", "fast", "low", "schematic, tt", "note"], rows))
-    L.append(f"\nRz as built: XRF (w {RZ_BOOST[0]:g}, l {RZ_BOOST[1]:g}) {rz['rf'] / 1e3:.2f} kohm, "
-             f"XRB (w {RZ_FAST[0]:g}, l {RZ_FAST[1]:g}) {rz['rb'] / 1e3:.2f} kohm "
+    L.append(f"\nRz as built: XRB (w {RZ_FAST[0]:g}, l {RZ_FAST[1]:g}) {rz['rb'] / 1e3:.2f} kohm "
              f"and XRL (w {RZ_LOW[0]:g}, l {RZ_LOW[1]:g}) {rz['rl'] / 1e3:.2f} kohm from the kit's "
              f"res_high_po model at 27 C: head {HIGH_PO_HEAD:.1f} ohm um / (weff + 0.1558) plus "
-             f"{HIGH_PO_SHEET:g} ohm/sq over (l + 0.247) / weff. XNR, {RZ_SWITCH / 1e3:.2f} kohm, "
-             "shorts XRL in fast mode and boost. Fast Rz sits above the formula's to lift the "
-             "ff_hot margin, which brings the zero below 3 fu.\n")
+             f"{HIGH_PO_SHEET:g} ohm/sq over (l + 0.247) / weff. XNR ({TRACK.device}, W {TRACK.w:g}, "
+             f"L {TRACK.l:g}), {RZ_TRACK / 1e3:.2f} kohm, shorts XRL in fast mode and boost and is "
+             "the part of Rz that rises with temperature as 1/gm1 does (1.9 kohm at ss_cold, "
+             "2.5 kohm at ff_hot_1v62). Fast Rz sits above the formula's to lift the ff_hot margin, "
+             "which brings the zero below 3 fu.\n")
     L.append(f"Boost runs every current at twice fast, so fu rises {boost['fu'] / fast['fu']:.2f} "
              f"times to {boost['fu'] / 1e6:.1f} MHz (the pair and driver are in moderate inversion). "
              f"Rz for the boost crossover, Rz_fast fu_fast / fu_boost, is "
              f"{boost_rz(rz['fast'], fast['fu'], boost['fu']) / 1e3:.2f} kohm; built, XNZ1 to XNZ3 "
-             f"in series short XRB and leave {rz['boost'] / 1e3:.2f} kohm, with the zero at "
+             f"in series short XRB and leave {rz['boost'] / 1e3:.2f} kohm, four fifths of it XNR, "
+             f"with the zero at "
              f"{boost['zero_fu']:.2f} fu and the Rz C1 pole at {boost['rzc1_fu']:.2f} fu.\n")
     L.append("C1 and C3 leave out wiring and the Rz parasitics, and take the drain junctions "
              "at one finger's geometry, which overstates them for shared drains.\n")

@@ -12,7 +12,10 @@ capacitance is to VDD, and every gain node is referenced to VSS. Supply ripple
 then enters only through the drain conductance of the PMOS sources. The whole
 path runs near weak inversion, so the mode pins scale every current while Cc
 stays fixed and only the nulling resistor is switched, which keeps the pole
-ratios of every speed alike. The second stage's load sits under a low-VT PMOS
+ratios of every speed alike. The part of the nulling resistor that every fast
+and boost loop shares is a native device, whose channel resistance rises with
+temperature as 1/gm of the weak-inversion pair does, so the zero keeps its
+place against the crossover from -40 to 85 C. The second stage's load sits under a low-VT PMOS
 cascode whose gate hangs on vbp through a resistor, so the output's swing no
 longer kicks vbp and the step settles to 0.25 mV (half an LSB of 12 bits)
 without a tail.
@@ -117,55 +120,75 @@ the timing figures and the model's figures at every corner.
 
 | row | limit | tt | worst | source |
 |---|---|---|---|---|
-| function_tt | at most 250 ns | 86.06 ns | 86.06 ns (tt) | extracted core |
-| function | at most 250 ns | 86.06 ns | 104.2 ns (ss_cold) | extracted core |
-| settle_rise | at most 250 ns | 86.05 ns | 104.2 ns (ss_cold) | extracted core |
-| settle_fall | at most 250 ns | 79.19 ns | 94.89 ns (ss_cold) | extracted core |
+| function_tt | at most 250 ns | 98.03 ns | 98.03 ns (tt) | extracted core |
+| function | at most 250 ns | 98.03 ns | 111.8 ns (ss_cold) | extracted core |
+| settle_rise | at most 250 ns | 98.03 ns | 111.8 ns (ss_cold) | extracted core |
+| settle_fall | at most 250 ns | 89.83 ns | 101.1 ns (ss_cold) | extracted core |
 | gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted core |
 | gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted core |
-| ugb_fast | at least 8 MHz | 16.29 MHz | 14.32 MHz (ff_hot_1v62) | extracted core |
-| ugb_low | at least 0.5 MHz | 1.876 MHz | 1.784 MHz (ff_hot_1v62) | extracted core |
-| pm_fast | at least 55 deg | 73.17 deg | 63.73 deg (ff_hot_1v62) | extracted core |
-| pm_low | at least 55 deg | 79.94 deg | 71.2 deg (ff_hot_1v62) | extracted core |
-| psrr_10k | at least 55 dB | 75.76 dB | 74 dB (ss_cold) | extracted core |
-| psrr_1m | at least 15 dB | 35.72 dB | 34.07 dB (ss_cold) | extracted core |
+| ugb_fast | at least 8 MHz | 14.34 MHz | 13.11 MHz (ff_hot_1v62) | extracted core |
+| ugb_low | at least 0.5 MHz | 1.669 MHz | 1.603 MHz (ff_hot_1v62) | extracted core |
+| pm_fast | at least 55 deg | 77.22 deg | 69.13 deg (ff_hot) | extracted core |
+| pm_low | at least 55 deg | 83.09 deg | 74.67 deg (ff_hot_1v62) | extracted core |
+| psrr_10k | at least 55 dB | 76.14 dB | 74.26 dB (ss_cold) | extracted core |
+| psrr_1m | at least 15 dB | 36.08 dB | 34.33 dB (ss_cold) | extracted core |
 | offset_sigma | at most 3 mV | 1.41 mV | 1.41 mV (tt, sigma of 30 samples) | extracted core |
 | idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted core |
 | idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted core |
-| model_settle | at most 15 % | 7.681 % | 7.681 % (tt) | model against extracted core |
+| model_settle | at most 15 % | 7.736 % | 13.9 % (ff_hot_1v62) | model against extracted core |
 | noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted core |
-| thd (stretch) | at most -60 dBc | -88.93 dBc | -88.93 dBc (tt) | extracted core |
-| function_low_settle (project) | at most 2500 ns | 800.7 ns | 958.8 ns (ss_cold) | extracted core |
+| thd (stretch) | at most -60 dBc | -88.9 dBc | -88.9 dBc (tt) | extracted core |
+| function_low_settle (project) | at most 2500 ns | 921.3 ns | 1084 ns (ss_cold) | extracted core |
 | function_track (project) | at most 5 mV | 0.1422 mV | 0.2209 mV (ss_cold) | extracted core |
 | function_low_track (project) | at most 5 mV | 0.2426 mV | 0.425 mV (ss_cold) | extracted core |
-| ugb_fast_0v1 (project) | at least 8 MHz | 13.4 MHz | 11.03 MHz (ff_hot_1v62) | extracted core |
-| ugb_low_0v1 (project) | at least 0.5 MHz | 1.733 MHz | 1.598 MHz (ff_hot_1v62) | extracted core |
-| pm_fast_0v6 (project) | at least 55 deg | 72.52 deg | 62.28 deg (ff_hot_1v62) | extracted core |
-| pm_low_0v6 (project) | at least 55 deg | 79.8 deg | 70.93 deg (ff_hot_1v62) | extracted core |
-| pd_jump (project) | at most 30 mV | 19.35 mV | 26.69 mV (ff_hot) | extracted core |
+| ugb_fast_0v1 (project) | at least 8 MHz | 12.03 MHz | 10.15 MHz (ff_hot_1v62) | extracted core |
+| ugb_low_0v1 (project) | at least 0.5 MHz | 1.552 MHz | 1.445 MHz (ff_hot_1v62) | extracted core |
+| pm_fast_0v6 (project) | at least 55 deg | 76.49 deg | 68 deg (ff_hot_1v62) | extracted core |
+| pm_low_0v6 (project) | at least 55 deg | 82.94 deg | 74.42 deg (ff_hot_1v62) | extracted core |
+| pd_jump (project) | at most 30 mV | 19.29 mV | 26.7 mV (ff_hot) | extracted core |
 | headroom_pair (project) | at least 50 mV | 222.2 mV | 81.7 mV (ff_hot_1v62) | extracted core |
 | headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted core |
-| settle_boost_rise (project) | at most 125 ns | 46.59 ns | 56.74 ns (ss_cold) | extracted core |
-| settle_boost_fall (project) | at most 125 ns | 28.96 ns | 54.44 ns (ss_cold) | extracted core |
-| settle_fine_rise (project) | at most 150 ns | 94.26 ns | 117.3 ns (ss_cold) | extracted core |
-| settle_fine_fall (project) | at most 150 ns | 88.8 ns | 109.6 ns (ss_cold) | extracted core |
-| settle_boost_fine_rise (project) | at most 125 ns | 56.48 ns | 66.85 ns (ss_cold) | extracted core |
-| settle_boost_fine_fall (project) | at most 125 ns | 42.3 ns | 65.17 ns (ss_cold) | extracted core |
-| function_boost_settle (project) | at most 125 ns | 46.71 ns | 56.78 ns (ss_cold) | extracted core |
-| function_boost_track (project) | at most 5 mV | 0.09879 mV | 0.1868 mV (ff_hot) | extracted core |
-| function_boost_ignored (project) | at most 1 mV | 0.002093 mV | 0.002688 mV (ss_cold) | extracted core |
+| settle_boost_rise (project) | at most 125 ns | 55.33 ns | 55.64 ns (ff_hot_1v62) | extracted core |
+| settle_boost_fall (project) | at most 125 ns | 50.02 ns | 55.49 ns (ff_hot_1v62) | extracted core |
+| settle_fine_rise (project) | at most 150 ns | 109.2 ns | 125.2 ns (ss_cold) | extracted core |
+| settle_fine_fall (project) | at most 150 ns | 102.5 ns | 115.8 ns (ss_cold) | extracted core |
+| settle_boost_fine_rise (project) | at most 125 ns | 60.16 ns | 70.44 ns (ff_hot) | extracted core |
+| settle_boost_fine_fall (project) | at most 125 ns | 57.56 ns | 64.08 ns (ff_hot_1v62) | extracted core |
+| function_boost_settle (project) | at most 125 ns | 55.34 ns | 61.81 ns (ff_hot) | extracted core |
+| function_boost_track (project) | at most 5 mV | 0.09875 mV | 0.1867 mV (ff_hot) | extracted core |
+| function_boost_ignored (project) | at most 1 mV | 0.002186 mV | 0.004746 mV (ff_hot) | extracted core |
 | gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted core |
-| ugb_boost (project) | at least 16 MHz | 28.85 MHz | 24.59 MHz (ff_hot_1v62) | extracted core |
-| ugb_boost_0v1 (project) | at least 12 MHz | 21.98 MHz | 16.85 MHz (ff_hot_1v62) | extracted core |
-| pm_boost (project) | at least 55 deg | 68.26 deg | 58.35 deg (ss_cold) | extracted core |
-| pm_boost_0v1 (project) | at least 55 deg | 71.9 deg | 66.39 deg (ff_hot) | extracted core |
-| pm_boost_0v6 (project) | at least 55 deg | 67.32 deg | 57.41 deg (ff_hot_1v62) | extracted core |
+| ugb_boost (project) | at least 16 MHz | 23.44 MHz | 21.72 MHz (ff_hot_1v62) | extracted core |
+| ugb_boost_0v1 (project) | at least 12 MHz | 18.97 MHz | 15.33 MHz (ff_hot_1v62) | extracted core |
+| pm_boost (project) | at least 55 deg | 66.65 deg | 59.71 deg (ff_hot) | extracted core |
+| pm_boost_0v1 (project) | at least 55 deg | 70.26 deg | 67.18 deg (ff_hot) | extracted core |
+| pm_boost_0v6 (project) | at least 55 deg | 65.64 deg | 59.16 deg (ff_hot) | extracted core |
 | idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted core |
 | boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted core |
 | headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.97 mV (ff_hot_1v62) | extracted core |
 | headroom_boost (project) | at least 0 mV | 21.69 mV | 9.487 mV (ff_hot) | extracted core |
+| gain_margin_fast (project) | at least 10 dB | 13.63 dB | 13 dB (ss_cold) | extracted core |
+| gain_margin_fast_0v1 (project) | at least 10 dB | 15.75 dB | 14.5 dB (ss_cold) | extracted core |
+| gain_margin_fast_0v6 (project) | at least 10 dB | 13.78 dB | 13.78 dB (tt) | extracted core |
+| gain_margin_low (project) | at least 10 dB | 18.35 dB | 17.21 dB (ss_cold) | extracted core |
+| gain_margin_low_0v1 (project) | at least 10 dB | 19.25 dB | 17.92 dB (ss_cold) | extracted core |
+| gain_margin_low_0v6 (project) | at least 10 dB | 18.3 dB | 17.33 dB (ss_cold) | extracted core |
+| gain_margin_boost (project) | at least 10 dB | 15.31 dB | 13.57 dB (ss_cold) | extracted core |
+| gain_margin_boost_0v1 (project) | at least 10 dB | 17.72 dB | 15.21 dB (ss_cold) | extracted core |
+| gain_margin_boost_0v6 (project) | at least 10 dB | 15.43 dB | 14.2 dB (ff_hot_1v62) | extracted core |
+| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 68.59 deg (ff_hot_1v62 sample 19) | extracted core |
+| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 67.21 deg (ff_hot_1v62 sample 19) | extracted core |
+| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 61.52 deg (ff_hot_1v62 sample 4) | extracted core |
+| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 59.29 deg (ff_hot_1v62 sample 4) | extracted core |
 
 <!-- end table -->
+
+Stability is judged by phase and gain margin in every speed. The loop bench
+prints the gain margin (how far the loop gain is under 0 dB where its phase
+first reaches -180 degrees) at 0.1, 0.35 and 0.6 V out, and the rows
+`pm_fast_mismatch`, `pm_fast_0v6_mismatch`, `pm_boost_mismatch` and
+`pm_boost_0v6_mismatch` hold every one of 20 fixed-seed mismatch samples at
+ss_cold and at ff_hot_1v62 to 55 degrees.
 
 The offset sigma is that of 30 fixed-seed mismatch samples at tt. The
 extracted pair is sixteen separate fingers, each with its own mismatch draw,
@@ -184,8 +207,11 @@ errors in Magic and KLayout and an LVS match.
 `make crossings` runs the short benches at seven more crossings of the ranges
 on the extracted core and records every row in `doc/crossings.txt`, where all
 are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
--40 C), 61.7 degrees in boost at 0.6 V out (tt with low passives) and 10.2 MHz
-in fast mode at 0.1 V out (ff, 1.98 V, 85 C, high passives).
+-40 C), 59.9 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 9.1 MHz in fast
+mode at 0.1 V out (ff, 1.98 V, 85 C, high passives) and 12.3 dB of gain margin
+(fast mode at ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
+rows too, with 20 samples at each crossing, and the worst sample keeps
+59.3 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
 
 ## Model
 
@@ -207,9 +233,12 @@ driver's gate-drain capacitance and the stage's conductance follow the stage
 voltage between the three levels, since both grow as the driver nears triode
 at the bottom of the range. The model covers fast mode; boost is not in it yet.
 
-The model's settling agrees with the transistors within 7.7 % at tt, 6.6 % at
-ss_cold, 5.2 % at ff_hot and 6.5 % at ff_hot_1v62 (row model_settle, at most
-15 %, `signoff run signoff/thabu.toml`). At the four corners its PSRR is within
+The model's settling agrees with the transistors within 7.7 % at tt, 6.5 % at
+ss_cold, 5.4 % at ff_hot and 13.9 % at ff_hot_1v62 (row model_settle, at most
+15 %, `signoff run signoff/thabu.toml`). At the ff corners the falling step reaches the 1 mV band near a plateau of
+about 1 mV, which lasts while vbp recovers from its kick and which the model
+leaves out, so agreement there moves by several percent with small changes of
+the circuit (14 to 17 % for designs next to this one, `doc/notes.rst`). At the four corners its PSRR is within
 0.05 dB of the psrr bench, its unity-gain frequency within 0.6 MHz and its
 phase margin within 0.6 degree of the loop bench at 0.35 V, and its noise
 within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
@@ -262,8 +291,8 @@ line is the verdict, and only SIGNOFF PASS is signed off. While open items
 remain it ends with SIGNOFF OPEN.
 
 Each configuration plants its own faults in a copy of the project: a switched
-Rz short, a plain enable inverter, a bias diode of two units and a boost tap at
-the capacitor's end of the Rz string in thabu.toml, and a tail row whose vbp bar
+Rz short, a plain enable inverter, a bias diode of two units and a boost Rz
+short that starts at first and so bypasses the native device in thabu.toml, and a tail row whose vbp bar
 runs over the end dummies in thabu_input.toml (`tests/faults/`).
 
 ## Use

@@ -6,8 +6,8 @@ THABU is the input buffer of the SAR ADC on the SKY130 microcontroller. It is a
 unity-gain two-stage Miller amplifier on the 1.8 V core rail, which it shares
 with the CPU. In fast mode it settles a 0.5 V step to within 1 mV in about
 100 ns into the 2 pF sampling capacitor, where 250 ns is allowed, and to
-within 0.25 mV (half an LSB of 12 bits) in under 120 ns. Boost runs every
-current at twice the fast value and settles the same step in under 60 ns, for
+within 0.25 mV (half an LSB of 12 bits) in under 130 ns. Boost runs every
+current at twice the fast value and settles the same step in under 65 ns, for
 a 2 MSPS channel. In low mode every current is a tenth, for slow channels, and
 the settling time grows about tenfold. A power-down pin cuts the supply current
 to the 1 uA reference.
@@ -16,7 +16,11 @@ Every current source is a PMOS on VDD biased from one line (vbp), and every gain
 node is referenced to VSS. Supply ripple enters only through the drain
 conductance of the PMOS sources, and the loop gain suppresses it. The whole
 path runs near weak inversion, so the mode pins scale every current while the
-Miller capacitor stays the same and only the nulling resistor is switched. The
+Miller capacitor stays the same and only the nulling resistor is switched. A
+native device in the nulling resistor follows 1/gm of the pair over
+temperature, so every speed keeps 55 degrees of phase margin and 10 dB of gain
+margin from -40 to 85 C. Fast and boost keep 55 degrees over mismatch samples
+at the two corners of least margin. The
 second stage's load sits under a low-VT cascode, so the output's swing does not
 reach the bias line and the settling has no slow tail.
 
@@ -98,53 +102,66 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 
 | row | condition | min | typ (tt) | max | limit | unit | source | corners |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 86.06 | 86.06 | 86.06 | at most 250 | ns | extracted core | tt |
-| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 81.98 | 86.06 | 104.2 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 81.97 | 86.05 | 104.2 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 79.08 | 79.19 | 94.89 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 98.03 | 98.03 | 98.03 | at most 250 | ns | extracted core | tt |
+| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 73.06 | 98.03 | 111.8 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 71.22 | 98.03 | 111.8 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 61.98 | 89.83 | 101.1 | at most 250 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_fast | open-loop DC gain, fast mode, output at 0.35 V | 70.61 | 71.33 | 71.33 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_low | open-loop DC gain, low mode, output at 0.35 V | 67.56 | 68.34 | 68.34 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 14.32 | 16.29 | 21.14 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.784 | 1.876 | 1.891 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 63.73 | 73.17 | 79.22 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 71.2 | 79.94 | 87.95 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74 | 75.76 | 77.1 | at least 55 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.07 | 35.72 | 36.94 | at least 15 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 13.11 | 14.34 | 16.51 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.603 | 1.669 | 1.669 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 69.13 | 77.22 | 83.86 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 74.67 | 83.09 | 90.68 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74.26 | 76.14 | 77.61 | at least 55 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.33 | 36.08 | 37.42 | at least 15 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.41 | 1.41 | 1.41 | at most 3 | mV | extracted core | tt (sigma of 30 samples) |
 | idd_fast | current from VDD in fast mode, reference current included, from a transient | 72.83 | 72.83 | 72.83 | at most 140 | uA | extracted core | tt |
 | idd_low | current from VDD in low mode, reference current included, from a transient | 8.096 | 8.096 | 8.096 | at most 14 | uA | extracted core | tt |
-| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 5.197 | 7.681 | 7.681 | at most 15 | % | model against extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 5.39 | 7.736 | 13.9 | at most 15 | % | model against extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | noise (stretch) | input-referred noise at 100 kHz, fast mode, estimated from .noise | 21.96 | 27.99 | 33.5 | at most 40 | nV/rtHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| thd (stretch) | 0.4 Vpp at 10 kHz centred at 0.35 V, fast mode, unity gain | -88.93 | -88.93 | -88.93 | at most -60 | dBc | extracted core | tt |
-| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 663.1 | 800.7 | 958.8 | at most 2500 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.1251 | 0.1422 | 0.2209 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1376 | 0.2426 | 0.425 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 11.03 | 13.4 | 17.87 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.598 | 1.733 | 1.797 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 62.28 | 72.52 | 77.73 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 70.93 | 79.8 | 87.56 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 12.97 | 19.35 | 26.69 | at most 30 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| thd (stretch) | 0.4 Vpp at 10 kHz centred at 0.35 V, fast mode, unity gain | -88.9 | -88.9 | -88.9 | at most -60 | dBc | extracted core | tt |
+| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 753.5 | 921.3 | 1084 | at most 2500 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.125 | 0.1422 | 0.2209 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1377 | 0.2426 | 0.425 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 10.15 | 12.03 | 14.68 | at least 8 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.445 | 1.552 | 1.592 | at least 0.5 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 68 | 76.49 | 81.18 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 74.42 | 82.94 | 90.27 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 12.93 | 19.29 | 26.7 | at most 30 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, fast mode, two thermal voltages that keep its drain conductance low | 81.7 | 222.2 | 321.8 | at least 50 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, fast mode | 26.82 | 37.29 | 50.78 | at least 0 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 46.59 | 46.59 | 56.74 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 28.96 | 28.96 | 54.44 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 86.36 | 94.26 | 117.3 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 88.8 | 88.8 | 109.6 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 56.48 | 56.48 | 66.85 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 42.3 | 42.3 | 65.17 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 46.71 | 46.71 | 56.78 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09879 | 0.09879 | 0.1868 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.002015 | 0.002093 | 0.002688 | at most 1 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 45.38 | 55.33 | 55.64 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 44.04 | 50.02 | 55.49 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 92.95 | 109.2 | 125.2 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 73.03 | 102.5 | 115.8 | at most 150 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 60.16 | 60.16 | 70.44 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 49.52 | 57.56 | 64.08 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 45.37 | 55.34 | 61.81 | at most 125 | ns | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09875 | 0.09875 | 0.1867 | at most 5 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.002186 | 0.002186 | 0.004746 | at most 1 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_boost (project) | open-loop DC gain in boost, output at 0.35 V | 71.28 | 72.53 | 72.78 | at least 66 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_boost (project) | unity-gain frequency in boost at 0.35 V out, 2 pF load | 24.59 | 28.85 | 54.22 | at least 16 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 16.85 | 21.98 | 38.36 | at least 12 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 58.35 | 68.26 | 68.26 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 66.39 | 71.9 | 74.51 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 57.41 | 67.32 | 67.32 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_boost (project) | unity-gain frequency in boost at 0.35 V out, 2 pF load | 21.72 | 23.44 | 27.71 | at least 16 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 15.33 | 18.97 | 24.17 | at least 12 | MHz | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 59.71 | 66.65 | 76.27 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 67.18 | 70.26 | 77.7 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 59.16 | 65.64 | 71.65 | at least 55 | deg | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | idd_boost (project) | current from VDD in boost, reference current included, from a transient | 150 | 150 | 150 | at most 160 | uA | extracted core | tt |
 | boost_ratio (project) | boost to fast supply current, the reference's 1 uA left out: the series diode of two units must make twice the unit current over corners | 2.028 | 2.074 | 2.106 | 1.9 to 2.2 |  | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair_boost (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, boost | 57.97 | 201.8 | 303.7 | at least 50 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_boost (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, boost | 9.487 | 21.69 | 38.15 | at least 0 | mV | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_fast (project) | fast mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13 | 13.63 | 14.39 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_fast_0v1 (project) | fast mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.5 | 15.75 | 16.99 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_fast_0v6 (project) | fast mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.78 | 13.78 | 14.37 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low (project) | low mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.21 | 18.35 | 19.57 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low_0v1 (project) | low mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.92 | 19.25 | 20.63 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low_0v6 (project) | low mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.33 | 18.3 | 19.49 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_boost (project) | boost, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.57 | 15.31 | 15.33 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_boost_0v1 (project) | boost, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 15.21 | 17.72 | 18.63 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_boost_0v6 (project) | boost, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.2 | 15.43 | 15.43 | at least 10 | dB | extracted core | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast_mismatch (project) | phase margin in fast mode at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 68.59 | not run at tt | 84.46 | at least 55 | deg | extracted core | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_fast_0v6_mismatch (project) | phase margin in fast mode at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 67.21 | not run at tt | 81.83 | at least 55 | deg | extracted core | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_mismatch (project) | phase margin in boost at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 61.52 | not run at tt | 76.99 | at least 55 | deg | extracted core | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_0v6_mismatch (project) | phase margin in boost at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 59.29 | not run at tt | 72.34 | at least 55 | deg | extracted core | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
 
 Min and max are taken over every corner a row was run at, and typ is the value at tt. The corners are these.
 
@@ -172,17 +189,17 @@ for the record.
 
 | figure | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| wake_ns | en rising to out within 1 mV of its final value | 1379 | 1549 | 1814 | ns |
-| wake_peak_v | highest out while it wakes | 0.6806 | 0.7008 | 0.8332 | V |
-| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 585.5 | 695.4 | 796.2 | ns |
-| recovery_fast_low_ns | fast to low, the same | 267.5 | 326.1 | 363.9 | ns |
+| wake_ns | en rising to out within 1 mV of its final value | 1394 | 1522 | 1793 | ns |
+| wake_peak_v | highest out while it wakes | 0.6626 | 0.6814 | 0.8376 | V |
+| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 585.4 | 695.5 | 796.2 | ns |
+| recovery_fast_low_ns | fast to low, the same | 267.5 | 326 | 363.5 | ns |
 | recovery_fast_boost_ns | fast to boost, the same | 553 | 656.2 | 748.9 | ns |
-| recovery_boost_fast_ns | boost to fast, the same | 379 | 453.2 | 523.8 | ns |
-| recovery_low_boost_ns | low to boost, the same | 819.8 | 964.1 | 1097 | ns |
-| recovery_boost_low_ns | boost to low, the same | 275.3 | 334.6 | 373.1 | ns |
-| recovery_ns | the longest of the six, the wait before a step after any change | 819.8 | 964.1 | 1097 | ns |
-| glitch_mv | largest move of out at a change of speed | 44.74 | 49.29 | 58.08 | mV |
-| pd_jump_mv | largest move of the held out over every power-down | 12.97 | 19.35 | 26.69 | mV |
+| recovery_boost_fast_ns | boost to fast, the same | 379 | 453.1 | 523.7 | ns |
+| recovery_low_boost_ns | low to boost, the same | 819.8 | 964 | 1097 | ns |
+| recovery_boost_low_ns | boost to low, the same | 275.3 | 334.3 | 372.5 | ns |
+| recovery_ns | the longest of the six, the wait before a step after any change | 819.8 | 964 | 1097 | ns |
+| glitch_mv | largest move of out at a change of speed | 42.79 | 44.32 | 49.64 | mV |
+| pd_jump_mv | largest move of the held out over every power-down | 12.93 | 19.29 | 26.7 | mV |
 | idd_off_ua | supply current powered down, the 1 uA reference included | 1.003 | 1.005 | 1.444 | uA |
 
 <!-- end table -->
@@ -221,17 +238,17 @@ holds the worse of the rising and falling errors to at most 15 %.
 
 | figure | condition | tt | ss_cold | ff_hot | ff_hot_1v62 | unit |
 |---|---|---|---|---|---|---|
-| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 86.81 | 105.5 | 78.11 | 81.83 | ns |
-| transistor_rise_ns | transistors, the same step in the same run | 86.05 | 104.2 | 81.97 | 85.26 | ns |
-| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 85.27 | 101.1 | 83.19 | 84.92 | ns |
-| transistor_fall_ns | transistors, the same step in the same run | 79.19 | 94.89 | 79.08 | 79.72 | ns |
-| settle_error_pct | worse of rise and fall against the transistors | 7.681 | 6.552 | 5.197 | 6.515 | % |
-| ugb_0v35_mhz | model loop gain at 0.35 V | 16.52 | 21.65 | 14.82 | 14.5 | MHz |
-| pm_0v35_deg | model loop gain at 0.35 V | 73.44 | 78.72 | 64.54 | 64.23 | deg |
-| psrr_10k_db | model, at 10 kHz | 75.79 | 74.05 | 77.13 | 76.25 | dB |
-| psrr_1m_db | model, at 1 MHz | 35.74 | 34.09 | 36.96 | 36.06 | dB |
+| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 100.2 | 112.7 | 71.95 | 72.59 | ns |
+| transistor_rise_ns | transistors, the same step in the same run | 98.03 | 111.8 | 71.22 | 73.06 | ns |
+| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 96.78 | 107.7 | 79.17 | 70.59 | ns |
+| transistor_fall_ns | transistors, the same step in the same run | 89.83 | 101.1 | 75.12 | 61.98 | ns |
+| settle_error_pct | worse of rise and fall against the transistors | 7.736 | 6.533 | 5.39 | 13.9 | % |
+| ugb_0v35_mhz | model loop gain at 0.35 V | 14.54 | 16.78 | 13.46 | 13.29 | MHz |
+| pm_0v35_deg | model loop gain at 0.35 V | 77.45 | 83.91 | 69.5 | 69.84 | deg |
+| psrr_10k_db | model, at 10 kHz | 76.17 | 74.31 | 77.65 | 76.71 | dB |
+| psrr_1m_db | model, at 1 MHz | 36.11 | 34.34 | 37.45 | 36.51 | dB |
 | offset_sigma_mv | model, from the kit's mismatch coefficients | 1.664 | 1.643 | 1.648 | 1.665 | mV |
-| offset_systematic_mv | follower at 0.35 V, no mismatch | 0.02072 | 0.1223 | -0.08202 | -0.07577 | mV |
+| offset_systematic_mv | follower at 0.35 V, no mismatch | 0.02072 | 0.1223 | -0.082 | -0.07575 | mV |
 | noise_100k_nv | model, at 100 kHz | 26.99 | 23.08 | 29.9 | 30.42 | nV/rtHz |
 
 <!-- end table -->
