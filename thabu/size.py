@@ -79,7 +79,7 @@ DIFF_EXTENT = 0.29  # um, source or drain strip beside a gate, contact included
 # Typed in from a signoff tt run with every block schematic, as (fast, low).
 SCHEMATIC_TT = {
     "gain_db": (71.3, 68.3),
-    "fu_mhz": (14.7, 1.70),
+    "fu_mhz": (14.6, 1.69),
     "idd_ua": (72.8, 8.10),
 }
 SCHEMATIC_TT_OFFSET_SIGMA = 2.37e-3  # 30 mismatch samples
