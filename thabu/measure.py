@@ -204,7 +204,7 @@ def settling_time(time, out, t_edge, t_end, band=BAND):
 def held_level(time, values, t_from, t_to):
     """The level that values hold over [t_from, t_to], the median of the samples there.
 
-    A window ends at the first sample of the next change that is still within
+    A window ends where the next change starts, at its last sample still within
     LEVEL_TOLERANCE of the level, so the drive may already have moved by a few
     millivolts there. One or two such samples do not move the median.
     """

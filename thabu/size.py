@@ -201,7 +201,7 @@ def built_rz() -> dict:
     and in boost XNZ1 to XNZ3 in series short XRB as well."""
     rb, rl = res_high_po(*RZ_FAST), res_high_po(*RZ_LOW)
     short = parallel(RZ_TRACK, rl)
-    return {"rb": rb, "rl": rl,
+    return {"rb": rb, "rl": rl, "short": short,
             "boost": parallel(3 * RZ_SWITCH, rb) + short,
             "fast": rb + short, "low": rb + rl}
 
@@ -597,7 +597,7 @@ def report(d: Design) -> str:
              f"times to {boost['fu'] / 1e6:.1f} MHz (the pair and driver are in moderate inversion). "
              f"Rz for the boost crossover, Rz_fast fu_fast / fu_boost, is "
              f"{boost_rz(rz['fast'], fast['fu'], boost['fu']) / 1e3:.2f} kohm; built, XNZ1 to XNZ3 "
-             f"in series short XRB and leave {rz['boost'] / 1e3:.2f} kohm, four fifths of it XNR, "
+             f"in series short XRB and leave {rz['boost'] / 1e3:.2f} kohm, {rz['short'] / rz['boost']:.0%} of it XNR, "
              f"with the zero at "
              f"{boost['zero_fu']:.2f} fu and the Rz C1 pole at {boost['rzc1_fu']:.2f} fu.\n")
     L.append("C1 and C3 leave out wiring and the Rz parasitics, and take the drain junctions "
