@@ -1,73 +1,6 @@
-# DRAWING PROCEDURES
+source [file join [file dirname [info script]] common.tcl]
 
-proc um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc device {name type x y args} {
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::$type $name {*}$args
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect m2 [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
-    rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via2 {x y} {
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect via2 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
-}
-
-# horizontal strap of the given width, centred on y
-proc hstrap {layer x0 x1 y width} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# vertical strap of the given width, centred on x
-proc vstrap {layer x y0 y1 width} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc pin {name layer x y} {
-    box [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-}
-
-# Tap ring with its outer edge on x0 y0 x1 y1: 0.6 um of tap, contacts, li and a 0.5 um metal1 ring.
-# The contact rows stop short of the corners so that no two rows overlap.
-proc tapring {tap contact x0 y0 x1 y1} {
-    set inner0x [expr {$x0 + 0.6}]
-    set inner0y [expr {$y0 + 0.6}]
-    set inner1x [expr {$x1 - 0.6}]
-    set inner1y [expr {$y1 - 0.6}]
-    foreach {layer inset} [list $tap 0 li 0.125 m1 0.05] {
-        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$inner0y - $inset}]
-        rect $layer [expr {$x0 + $inset}] [expr {$inner1y + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-        rect $layer [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$inner0x - $inset}] [expr {$y1 - $inset}]
-        rect $layer [expr {$inner1x + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}]
-    }
-    foreach layer [list $contact mcon] {
-        rect $layer [expr {$x0 + 0.6}] [expr {$y0 + 0.215}] [expr {$x1 - 0.6}] [expr {$y0 + 0.385}]
-        rect $layer [expr {$x0 + 0.6}] [expr {$y1 - 0.385}] [expr {$x1 - 0.6}] [expr {$y1 - 0.215}]
-        rect $layer [expr {$x0 + 0.215}] [expr {$y0 + 0.6}] [expr {$x0 + 0.385}] [expr {$y1 - 0.6}]
-        rect $layer [expr {$x1 - 0.385}] [expr {$y0 + 0.6}] [expr {$x1 - 0.215}] [expr {$y1 - 0.6}]
-    }
-}
-
-# SETUP
-
-box 0um 0um 0um 0um
-load thabu_input
+begin_cell thabu_input
 
 # PLACEMENT
 # Pair rows are nf 8 devices of 15 um fingers. A unit is two fingers around one drain:
@@ -87,23 +20,23 @@ set tail_y [expr {$row1_y + 17.19}]
 
 # Metal1 on each strip covers only its own bus, because full strips add about 0.4 fF per finger
 # between gate and drain. Drains are the odd strips (viasrc) and tail the even ones (viadrn).
-device XROW1 sky130_fd_pr__pfet_01v8_lvt $row_x $row1_y w 15 l 2 nf 8 guard 0 topc 0 botc 1 viasrc +25 viadrn -15
-device XROW2 sky130_fd_pr__pfet_01v8_lvt $row_x $row2_y w 15 l 2 nf 8 guard 0 topc 1 botc 0 viasrc -25 viadrn +15
-device XDUM1L sky130_fd_pr__pfet_01v8_lvt $dummy_left_x $row1_y w 15 l 2 nf 1 guard 0 topc 0 botc 1
-device XDUM1R sky130_fd_pr__pfet_01v8_lvt $dummy_right_x $row1_y w 15 l 2 nf 1 guard 0 topc 0 botc 1
-device XDUM2L sky130_fd_pr__pfet_01v8_lvt $dummy_left_x $row2_y w 15 l 2 nf 1 guard 0 topc 1 botc 0
-device XDUM2R sky130_fd_pr__pfet_01v8_lvt $dummy_right_x $row2_y w 15 l 2 nf 1 guard 0 topc 1 botc 0
+place XROW1 sky130_fd_pr__pfet_01v8_lvt $row_x $row1_y w 15 l 2 nf 8 topc 0 botc 1 viasrc +25 viadrn -15
+place XROW2 sky130_fd_pr__pfet_01v8_lvt $row_x $row2_y w 15 l 2 nf 8 topc 1 botc 0 viasrc -25 viadrn +15
+place XDUM1L sky130_fd_pr__pfet_01v8_lvt $dummy_left_x $row1_y w 15 l 2 nf 1 topc 0 botc 1
+place XDUM1R sky130_fd_pr__pfet_01v8_lvt $dummy_right_x $row1_y w 15 l 2 nf 1 topc 0 botc 1
+place XDUM2L sky130_fd_pr__pfet_01v8_lvt $dummy_left_x $row2_y w 15 l 2 nf 1 topc 1 botc 0
+place XDUM2R sky130_fd_pr__pfet_01v8_lvt $dummy_right_x $row2_y w 15 l 2 nf 1 topc 1 botc 0
 
 # The end fingers of the tail row and fingers 0 and 9 of the mirror are the dummies.
-device XTAIL sky130_fd_pr__pfet_01v8 $tail_x $tail_y w 4 l 1 nf [expr {$tail_units + 2}] guard 0 topc 1 botc 0
-device XMIRROR sky130_fd_pr__nfet_01v8_lvt $mirror_x $mirror_y w 5.5 l 2 nf 10 guard 0 topc 0 botc 1 viasrc +40 viadrn -50
+place XTAIL sky130_fd_pr__pfet_01v8 $tail_x $tail_y w 4 l 1 nf [expr {$tail_units + 2}] topc 1 botc 0
+place XMIRROR sky130_fd_pr__nfet_01v8_lvt $mirror_x $mirror_y w 5.5 l 2 nf 10 topc 0 botc 1 viasrc +40 viadrn -50
 
 # WELL AND TAPS
 set well_x0 -1.1
 set well_x1 [expr {2 * $center + 1.1}]
 rect nwell [expr {$well_x0 - 0.3}] [expr {$row2_y - 1.2}] [expr {$well_x1 + 0.3}] [expr {$tail_y + 6.3}]
-tapring nsd nsc $well_x0 [expr {$row2_y - 0.9}] $well_x1 [expr {$tail_y + 6.0}]
-tapring psd psc -0.33 [expr {$mirror_y - 1.1}] [expr {2 * $center + 0.33}] [expr {$mirror_y + 7.17}]
+tap_ring nsd nsc $well_x0 [expr {$row2_y - 0.9}] $well_x1 [expr {$tail_y + 6.0}] 0.6
+tap_ring psd psc -0.33 [expr {$mirror_y - 1.1}] [expr {2 * $center + 0.33}] [expr {$mirror_y + 7.17}] 0.6
 
 # PAIR STRIPS
 # strip centres of the pair rows, k = 0 to 8
@@ -285,6 +218,4 @@ pin first m3 $first_drop [expr {$row2_y - 2.0}]
 pin mirror m3 $mirror_drop [expr {$row2_y - 2.0}]
 pin tail m3 [pair_strip 0] [expr {$row1_y - 1.0}]
 
-# OUTPUT
-gds write thabu_input
-quit -noprompt
+end_cell thabu_input

@@ -1,68 +1,6 @@
-# DRAWING PROCEDURES
+source [file join [file dirname [info script]] common.tcl]
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# cut between two metals, both metals grown past the cut by margin
-proc via {cut lower upper x1 y1 x2 y2 {margin 0.06}} {
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    }
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-proc via_stack {x y} {
-    foreach {cut lower upper} {via1 metal1 metal2 via2 metal2 metal3} {
-        via $cut $lower $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# tap ring inside the given bounds, contacted to metal1 all round
-proc tap_ring {diffusion contact x1 y1 x2 y2 {width 0.41}} {
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    foreach side $sides {
-        foreach layer [list $diffusion locali metal1] {
-            rect $layer {*}$side
-        }
-    }
-    set inset 0.12
-    set end [expr {$width + 0.2}]
-    set cuts [list \
-        [list [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y1 + $width - $inset}]] \
-        [list [expr {$x1 + $inset}] [expr {$y2 - $width + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]] \
-        [list [expr {$x1 + $inset}] [expr {$y1 + $end}] [expr {$x1 + $width - $inset}] [expr {$y2 - $end}]] \
-        [list [expr {$x2 - $width + $inset}] [expr {$y1 + $end}] [expr {$x2 - $inset}] [expr {$y2 - $end}]]]
-    foreach cut $cuts {
-        rect $contact {*}$cut
-        rect mcon {*}$cut
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-}
-
-# kit device with its lower-left corner at x, y
-proc place {name device x y args} {
-    box 0um 0um 0um 0um
-    box position [um $x] [um $y]
-    magic::gencell sky130::$device $name {*}$args guard 0
-}
-
-load thabu_output
-snap internal
-drc off
+begin_cell thabu_output
 
 # DRIVER
 # Ten fingers of 20 um at L = 0.75 um, 1.04 um apart (L + 0.29 um). The end fingers are
@@ -288,5 +226,4 @@ foreach x [list $vbp_x1 $vbp_x2] {
 rect metal3 [expr {$vbp_x1 - 0.2}] [expr {$top + 0.6}] [expr {$vbp_x2 + 0.2}] [expr {$top + 1.0}]
 pin vbp metal3 [expr {$vbp_x1 - 0.2}] [expr {$top + 0.6}] [expr {$vbp_x2 + 0.2}] [expr {$top + 1.0}]
 
-gds write thabu_output
-quit -noprompt
+end_cell thabu_output
