@@ -45,6 +45,16 @@ proc place {name device x y args} {
     magic::gencell sky130::$device $name {*}$args guard 0
 }
 
+# the same, turned clockwise by 90 degrees, with the turned device's lower-left corner at x, y
+# (a resistor strip then runs along x)
+proc place_across {name device x y args} {
+    place $name $device 0 0 {*}$args
+    select cell $name
+    clockwise 90
+    move to [um $x] [um $y]
+    select clear
+}
+
 # cut between two metals over x0 y0 x1 y1, both metals grown past the cut by margin
 proc via {cut lower upper x0 y0 x1 y1 {margin 0.06}} {
     foreach layer [list $lower $upper] {
