@@ -11,8 +11,9 @@ PLOT_BENCHES := function settle loop psrr noise
 SIM_CORES ?= 2
 
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/thabu_*.tcl))
+DRAWN := $(patsubst build/layout/%.gds,%,$(LAYOUTS))
 
-.PHONY: setup gmid size sim plots datasheet crossings sweeps layout layout-plots test pytest signoff pending clean
+.PHONY: setup gmid size sim plots datasheet crossings sweeps layout layout-plots parasitics test pytest signoff pending clean
 
 setup: $(VENV)/.ready
 
@@ -73,6 +74,14 @@ layout-plots: layout
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "set KLAYOUT_PYTHON to a Python with the klayout module" >&2; exit 1; }
 	for gds in $(LAYOUTS); do \
 		$(KLAYOUT_PYTHON) layout/plot.py $$gds doc/layout_$$(basename $$gds .gds).png || exit 1; \
+	done
+
+# capacitance per port net of each drawn block's extraction, beside its schematic's
+parasitics: setup layout
+	@mkdir -p build/extracted
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell > build/extracted/$$cell.log 2>&1 || { tail -20 build/extracted/$$cell.log; exit 1; }; \
+		$(PYTHON) -m thabu.parasitics build/extracted/$$cell.spice cells/$$cell.spice || exit 1; \
 	done
 
 pytest: setup

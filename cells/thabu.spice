@@ -7,8 +7,8 @@ Xmiller first stage rmid tap vss thabu_miller
 Xswitch vdd vss en fast boost iref bank stack first mirror rmid tap stage out thabu_switch
 
 * WIRE LOADS
-* Routes between blocks at about 0.1 fF/um; the wiring inside the drawn input and output
-* stages comes from their extraction.
+* Routes between blocks at about 0.1 fF/um, until the top cell is drawn. The wiring inside
+* every block comes from its extraction.
 Cw_vbp iref vdd 10f
 Cw_vbc vbc vdd 5f
 Cw_first first vss 10f

@@ -380,3 +380,63 @@ drive had already moved by 1.7 mV, and the error was taken against the drive
 there. The error is now taken against the drive's level held over the last
 tenth of the window (the median of its samples), which one early sample of the
 next edge does not move.
+
+Boost edge into the drawn switch's Rz nodes
+-------------------------------------------
+
+With all five blocks extracted, ``function_boost_ignored`` read 1.04 mV at
+ff_hot and 0.83 mV at tt (``signoff run signoff/thabu.toml``), against
+0.005 mV with the switch as a schematic. In low mode rmid sits inside the
+36.8 kohm Rz and tap is the Miller capacitor's top plate, so any charge that
+the boost edge puts on them reaches out. The first drawing ran the boost line
+past the rmid and tap lines, with 0.21 fF to rmid and 0.10 fF to tap. Boost now
+enters at the bottom edge beside a vss wall in metal2 and metal3, and its
+device sits at the far end of the Rz row, which leaves under 0.005 fF to rmid,
+tap and first. Distance alone did not do it, since the extraction counts side
+coupling up to 8 um away and a riser 2 um from rmid still had 0.019 fF; the
+wall between them screens it. That halved the move (0.53 mV at ff_hot).
+
+The rest came through the two nodes around the boost switch. XNZ2's gate
+kicks zmid and zgate by design, and XCZ1 and XCZ2 hold them, but the drawn
+strips of XNZ1 and XNZ3 and the zmid line beside the rmid line coupled them to
+rmid (1.8 fF) and tap (1.5 fF). With those couplings taken out of the
+extracted netlist by hand the move was 0.10 mV, and 0.007 mV with all wiring on
+zmid and zgate taken out. Three drawn attempts followed, each judged by the
+function bench at ff_hot:
+
+- metal1 only at the ends of XNZ1's and XNZ3's strips, and the zmid and zgate
+  lines moved away from rmid and tap: rmid to zmid 0.59 fF, tap to zgate
+  0.74 fF, 0.30 mV. The bared strips let boost's gate bar see tap (0.04 fF)
+  and an opened metal3 gap let it see vbp (0.03 fF).
+- XNZ2's gate bar on its far side, and vss metal over XNZ1 and XNZ3: tap to
+  zgate 0.63 fF, boost to tap 0.006 fF, 0.22 mV.
+- a vss metal3 lid over boost's crossing: boost to vbp 0.007 fF, 0.21 mV.
+
+What is left is the local interconnect along the full length of every source
+and drain strip, about 0.13 fF between neighbouring strips even with no metal1
+on them, at about 0.14 mV per fF. The row now reads 0.21 mV at ff_hot and
+0.16 mV at tt, against its limit of 1 mV; pd_jump did not move (27.5 mV at
+ff_hot).
+
+Planted faults that stopped biting
+----------------------------------
+
+Three planted faults patched only ``cells/thabu_switch.spice`` and one only
+``cells/thabu_bias.spice``. Once both blocks were simulated from their
+extraction, no bench saw the patch and none of the four rows failed. Each
+fault is now the same slip drawn in the layout and written in the schematic, so
+that the patched layout still matches in LVS, and the fault check rebuilds the
+layout. The double bias diode became a bank unit's drain strip drawn onto vbp,
+and the plain enable inverter keeps the two lower stack devices with drain and
+source on the rails, since LVS keeps a device whose gate is on a signal.
+
+Drawing the switch
+------------------
+
+The first arrangement of the switch was 17.6 um wide. The boost capacitors XCZ1
+and XCZ2 now sit as one two-finger device over the short logic columns, and the
+vbp clamp went to the left, for 15.5 um. The output switch first had 2.06 fF
+from stage to out, because stage's metal2 ran over the out strips and metal1
+covered every strip along its whole length. Out's metal now covers only the
+lower third of its strips and stage's the upper half, each on its own metal2,
+for 0.91 fF, 0.73 fF of it in the device's own fingers.

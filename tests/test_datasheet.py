@@ -161,6 +161,17 @@ def test_source_comes_from_the_layout_keys_not_the_netlist_column():
     assert table_line(electrical, "model_settle")[7] == "model against extracted core"
 
 
+def test_source_names_every_block_extracted_once_all_are_drawn():
+    config = datasheet.load_config(CONFIG, ROOT)
+    config.drawn = list(config.cells)
+    spec = next(spec for spec in config.specs if spec.name == "settle_rise")
+    model = next(spec for spec in config.specs if spec.name == "model_settle")
+    assert datasheet.source_of(spec, config, []) == "extracted blocks"
+    assert datasheet.source_of(model, config, []) == "model against extracted blocks"
+    config.drawn = []
+    assert datasheet.source_of(spec, config, []) == "schematic"
+
+
 def test_corners_covered():
     _, electrical, _ = built()
     assert table_line(electrical, "gain_fast")[8] == "tt, ss_cold, ff_hot, ff_hot_1v62"

@@ -54,6 +54,7 @@ class Spec:
 class Config:
     corners: list = field(default_factory=list)
     specs: list = field(default_factory=list)
+    cells: list = field(default_factory=list)
     drawn: list = field(default_factory=list)
 
 
@@ -112,6 +113,7 @@ def load_config(path, root=Path(".")):
             config.specs.append(Spec(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("about", ""),
                                      entry.get("min"), entry.get("max"), tuple(entry.get("corners", ())),
                                      bool(entry.get("stretch", False)), own and bool(includes)))
+        config.cells += data.get("library", {}).get("cells", [])
         config.drawn += [entry["name"] for entry in data.get("cell", []) if entry.get("layout")]
     if not config.specs:
         raise DatasheetError(f"{path}: no [[spec]] rows")
@@ -154,16 +156,19 @@ def read_values(path, corner_names):
 
 def source_of(spec, config, values):
     """Which netlists a row's figure comes from."""
-    if spec.bench == "model":
-        return "model against extracted core"
     if values and all(value.netlist == "layout" for value in values):
-        return "extracted"
-    # signoff writes "schematic" in the netlist column while any block of a bench is schematic,
-    # so rows that simulate the extracted thabu_input and thabu_output read "schematic" as well.
-    # The configuration's layout keys tell which blocks were extracted.
-    if config.drawn:
-        return "extracted core"
-    return "schematic"
+        extracted = "extracted"
+    # signoff writes "schematic" in the netlist column of a configuration of kind models even
+    # where blocks are extracted; the configuration's layout keys tell which blocks were.
+    elif config.cells and set(config.cells) <= set(config.drawn):
+        extracted = "extracted blocks"
+    elif config.drawn:
+        extracted = "extracted core"
+    else:
+        extracted = "schematic"
+    if spec.bench == "model":
+        return f"model against {extracted}"
+    return extracted
 
 
 def build_rows(config, found, path="values.csv"):
