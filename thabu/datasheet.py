@@ -158,8 +158,8 @@ def source_of(spec, config, values):
     """Which netlists a row's figure comes from."""
     if values and all(value.netlist == "layout" for value in values):
         extracted = "extracted"
-    # signoff writes "schematic" in the netlist column of a configuration of kind models even
-    # where blocks are extracted; the configuration's layout keys tell which blocks were.
+    # In a configuration of kind models signoff writes "schematic" while any block is simulated
+    # from its schematic and "configured" once none is; the layout keys tell which blocks were drawn.
     elif config.cells and set(config.cells) <= set(config.drawn):
         extracted = "extracted blocks"
     elif config.drawn:

@@ -74,31 +74,46 @@ tables that `make gmid` builds from the kit.
 
 ## Layout
 
-The amplifier core is drawn. Each drawn block has a short Magic script in
-`layout/` that places the kit's devices with the generators of the kit's Magic
-technology and draws its own wires. `make layout` writes `build/layout/CELL.gds`.
+Every block is drawn. Each has a short Magic script in `layout/` that places
+the kit's devices with the generators of the kit's Magic technology and draws
+its own wires, on the drawing procedures of `layout/common.tcl` (rectangles,
+vias, straps, tap rings, pins). `make layout` writes `build/layout/CELL.gds`
+for all five.
 
 | block | contents | area | wiring |
 |---|---|---|---|
-| thabu_input | pair as two rows, ABBA over BAAB in units of two 15 um fingers, one dummy at each row end; twelve tail units in a row above with end dummies; mirror interdigitated in one row with end dummies; one n-well on vdd with its tap ring, one p-tap ring on vss | 1457 um2 | 249 fF |
-| thabu_output | driver's eight fingers in one row with end dummies in a p-tap ring on vss; the cascode's eight fingers in a row with end dummies; sixty load units as 6 x 10 inside a ring of dummy units; one n-well on vdd for cascode and load | 1592 um2 | 250 fF |
+| thabu_input | pair as two rows, ABBA over BAAB in units of two 15 um fingers, one dummy at each row end; twelve tail units in a row above with end dummies; mirror interdigitated in one row with end dummies; one n-well on vdd with its tap ring, one p-tap ring on vss | 1457 um2 | 251 fF |
+| thabu_output | driver's eight fingers in one row with end dummies in a p-tap ring on vss; the cascode's eight fingers in a row with end dummies; sixty load units as 6 x 10 inside a ring of dummy units; one n-well on vdd for cascode and load | 1592 um2 | 249 fF |
+| thabu_bias | the two diode units in the middle of one row of W 4 um, L 1 um units with the nine bank units, a dummy at each end, in an n-well on vdd with its tap ring; the 100 kohm resistor to the cascode gates as eight 12.5 um strips in series with a dummy strip at each side, in a p-tap ring on vss | 338 um2 | 45 fF |
+| thabu_miller | MIM capacitor of 23.85 um with its bottom plate (metal3) on stage and its top plate on tap; the low-mode resistor as two 18 um strips and the fast resistor as one 7 um strip, parallel, with a dummy strip at each side, in a p-tap ring on vss | 792 um2 | 71 fF |
+| thabu_switch | Rz switches, native Rz device and output switch in the bottom row; the remaining NMOS in a row above; every PMOS in one n-well on vdd; one p-tap ring on vss | 291 um2 | 86 fF |
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of
-`signoff run signoff/thabu_input.toml` and `signoff/thabu_output.toml`. Every
-dummy has all its terminals on one supply, so LVS drops it. Only the mirror's
-ring and the driver's ring tap the substrate, and both are vss.
+`signoff run` on each block's configuration (`signoff/thabu_input.toml` and so
+on). Every dummy has all its terminals on one supply, so LVS drops it. The rings
+that tap the substrate are all vss. The bias row is two diffusions on one finger
+grid, since the diode's drain strip (vbp) can't be shared with a bank unit or a
+dummy; one finger slot beside the diode stays empty.
 
-The extraction puts 21.3 fF on first inside the input stage and 17.2 fF inside
-the output stage, 31.7 fF on mirror, 23.5 fF on stage, 10.6 fF on vbc and
-60.5 fF on vbp among the load units. The cascode's row stands between stage and
-the load array, so stage has no coupling to vbp at all. The load array's
-16.2 fF to vbp now sits on the cascode's source (load), which barely moves. In
-`cells/thabu.spice` the loads on vbp, vbc, mirror and stage stand only for the
-routes between blocks (10, 5, 5 and 10 fF at about 0.1 fF/um). The loads on
-first (10 fF), out (30 fF), rmid and tap (5 fF each) stay, since those nets run
-between undrawn blocks or to the pin.
+`make parasitics` prints the capacitance on each port net of each block's
+extraction beside the schematic's, which has none. Inside the blocks, first has
+21.3 fF in the input stage, 17.2 fF in the output stage, 1.1 fF in the Miller
+network (0.3 fF of it to rmid) and 1.1 fF in the switch. rmid has 1.5 and
+2.7 fF, tap 55 and 2.3 fF, and stage 64 and 1.8 fF in the Miller network and
+the switch. Most of tap's and stage's is the extraction's 50.6 fF between the
+capacitor's plates, beside the MIM device itself, so the Miller network reads
+1.20 pF at tt where the schematic has 1.15 pF. The bottom plate has 13.8 fF to
+the substrate on stage. vbp has 16.2 fF in the bias block (8.4 fF of it to
+vdd) and 6.9 fF in the switch, with 0.007 fF from boost.
+
+In `cells/thabu.spice` the loads on vbp, vbc, first, mirror, stage, out, rmid
+and tap (10, 5, 10, 5, 10, 30, 5 and 5 fF, at about 0.1 fF/um) stand only for
+the routes between blocks, which stay undrawn until the top cell is drawn; the
+wiring inside every block comes from its extraction.
 
 ![Input stage](doc/layout_thabu_input.png) ![Output stage](doc/layout_thabu_output.png)
+
+![Bias bank](doc/layout_thabu_bias.png) ![Miller network](doc/layout_thabu_miller.png) ![Switches](doc/layout_thabu_switch.png)
 
 `make layout-plots` draws the plots from the built GDS with KLayout
 (`KLAYOUT_PYTHON` names a Python with the klayout module, by default
@@ -106,12 +121,13 @@ between undrawn blocks or to the pin.
 
 ## Results
 
-The figures come from `signoff run signoff/thabu.toml`, which simulates
-thabu_input and thabu_output from their extracted layouts (capacitance only)
-and thabu_bias, thabu_miller and thabu_switch from their schematics, at tt
-(1.8 V, 27 C), ss_cold, ff_hot and ff_hot_1v62 (ff, 1.62 V, 85 C, where the pair
-has the least headroom). signoff labels every row "schematic", since three
-blocks stay schematic. Every row is met at all four corners. The table is
+The figures come from `signoff run signoff/thabu.toml`, which simulates all
+five blocks from their extracted layouts (capacitance only), joined by the route
+loads of `cells/thabu.spice`, at tt (1.8 V, 27 C), ss_cold, ff_hot and
+ff_hot_1v62 (ff, 1.62 V, 85 C, where the pair has the least headroom). signoff
+labels every row "configured" in a configuration of this kind; the run folder's
+`cells.spice` holds each block as extracted by Magic. Every row is met at all
+four corners. The table is
 generated by `make datasheet` from that run, and the datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives min, typ and max for each row,
 the timing figures and the model's figures at every corner.
@@ -120,66 +136,66 @@ the timing figures and the model's figures at every corner.
 
 | row | limit | tt | worst | source |
 |---|---|---|---|---|
-| function_tt | at most 250 ns | 98.03 ns | 98.03 ns (tt) | extracted core |
-| function | at most 250 ns | 98.03 ns | 111.8 ns (ss_cold) | extracted core |
-| settle_rise | at most 250 ns | 98.03 ns | 111.8 ns (ss_cold) | extracted core |
-| settle_fall | at most 250 ns | 89.83 ns | 101.1 ns (ss_cold) | extracted core |
-| gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted core |
-| gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted core |
-| ugb_fast | at least 8 MHz | 14.34 MHz | 13.11 MHz (ff_hot_1v62) | extracted core |
-| ugb_low | at least 0.5 MHz | 1.669 MHz | 1.603 MHz (ff_hot_1v62) | extracted core |
-| pm_fast | at least 55 deg | 77.22 deg | 69.13 deg (ff_hot) | extracted core |
-| pm_low | at least 55 deg | 83.09 deg | 74.67 deg (ff_hot_1v62) | extracted core |
-| psrr_10k | at least 55 dB | 76.14 dB | 74.26 dB (ss_cold) | extracted core |
-| psrr_1m | at least 15 dB | 36.08 dB | 34.33 dB (ss_cold) | extracted core |
-| offset_sigma | at most 3 mV | 1.41 mV | 1.41 mV (tt, sigma of 30 samples) | extracted core |
-| idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted core |
-| idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted core |
-| model_settle | at most 15 % | 7.736 % | 13.9 % (ff_hot_1v62) | model against extracted core |
-| noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted core |
-| thd (stretch) | at most -60 dBc | -88.9 dBc | -88.9 dBc (tt) | extracted core |
-| function_low_settle (project) | at most 2500 ns | 921.3 ns | 1084 ns (ss_cold) | extracted core |
-| function_track (project) | at most 5 mV | 0.1422 mV | 0.2209 mV (ss_cold) | extracted core |
-| function_low_track (project) | at most 5 mV | 0.2426 mV | 0.425 mV (ss_cold) | extracted core |
-| ugb_fast_0v1 (project) | at least 8 MHz | 12.03 MHz | 10.15 MHz (ff_hot_1v62) | extracted core |
-| ugb_low_0v1 (project) | at least 0.5 MHz | 1.552 MHz | 1.445 MHz (ff_hot_1v62) | extracted core |
-| pm_fast_0v6 (project) | at least 55 deg | 76.49 deg | 68 deg (ff_hot_1v62) | extracted core |
-| pm_low_0v6 (project) | at least 55 deg | 82.94 deg | 74.42 deg (ff_hot_1v62) | extracted core |
-| pd_jump (project) | at most 30 mV | 19.29 mV | 26.7 mV (ff_hot) | extracted core |
-| headroom_pair (project) | at least 50 mV | 222.2 mV | 81.7 mV (ff_hot_1v62) | extracted core |
-| headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted core |
-| settle_boost_rise (project) | at most 125 ns | 55.33 ns | 55.64 ns (ff_hot_1v62) | extracted core |
-| settle_boost_fall (project) | at most 125 ns | 50.02 ns | 55.49 ns (ff_hot_1v62) | extracted core |
-| settle_fine_rise (project) | at most 150 ns | 109.2 ns | 125.2 ns (ss_cold) | extracted core |
-| settle_fine_fall (project) | at most 150 ns | 102.5 ns | 115.8 ns (ss_cold) | extracted core |
-| settle_boost_fine_rise (project) | at most 125 ns | 60.16 ns | 70.44 ns (ff_hot) | extracted core |
-| settle_boost_fine_fall (project) | at most 125 ns | 57.56 ns | 64.08 ns (ff_hot_1v62) | extracted core |
-| function_boost_settle (project) | at most 125 ns | 55.34 ns | 61.81 ns (ff_hot) | extracted core |
-| function_boost_track (project) | at most 5 mV | 0.09875 mV | 0.1867 mV (ff_hot) | extracted core |
-| function_boost_ignored (project) | at most 1 mV | 0.002186 mV | 0.004746 mV (ff_hot) | extracted core |
-| gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted core |
-| ugb_boost (project) | at least 16 MHz | 23.44 MHz | 21.72 MHz (ff_hot_1v62) | extracted core |
-| ugb_boost_0v1 (project) | at least 12 MHz | 18.97 MHz | 15.33 MHz (ff_hot_1v62) | extracted core |
-| pm_boost (project) | at least 55 deg | 66.65 deg | 59.71 deg (ff_hot) | extracted core |
-| pm_boost_0v1 (project) | at least 55 deg | 70.26 deg | 67.18 deg (ff_hot) | extracted core |
-| pm_boost_0v6 (project) | at least 55 deg | 65.64 deg | 59.16 deg (ff_hot) | extracted core |
-| idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted core |
-| boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted core |
-| headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.97 mV (ff_hot_1v62) | extracted core |
-| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.487 mV (ff_hot) | extracted core |
-| gain_margin_fast (project) | at least 10 dB | 13.63 dB | 13 dB (ss_cold) | extracted core |
-| gain_margin_fast_0v1 (project) | at least 10 dB | 15.75 dB | 14.5 dB (ss_cold) | extracted core |
-| gain_margin_fast_0v6 (project) | at least 10 dB | 13.78 dB | 13.78 dB (tt) | extracted core |
-| gain_margin_low (project) | at least 10 dB | 18.35 dB | 17.21 dB (ss_cold) | extracted core |
-| gain_margin_low_0v1 (project) | at least 10 dB | 19.25 dB | 17.92 dB (ss_cold) | extracted core |
-| gain_margin_low_0v6 (project) | at least 10 dB | 18.3 dB | 17.33 dB (ss_cold) | extracted core |
-| gain_margin_boost (project) | at least 10 dB | 15.31 dB | 13.57 dB (ss_cold) | extracted core |
-| gain_margin_boost_0v1 (project) | at least 10 dB | 17.72 dB | 15.21 dB (ss_cold) | extracted core |
-| gain_margin_boost_0v6 (project) | at least 10 dB | 15.43 dB | 14.2 dB (ff_hot_1v62) | extracted core |
-| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 68.59 deg (ff_hot_1v62 sample 19) | extracted core |
-| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 67.21 deg (ff_hot_1v62 sample 19) | extracted core |
-| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 61.52 deg (ff_hot_1v62 sample 4) | extracted core |
-| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 59.29 deg (ff_hot_1v62 sample 4) | extracted core |
+| function_tt | at most 250 ns | 104.2 ns | 104.2 ns (tt) | extracted blocks |
+| function | at most 250 ns | 104.2 ns | 117.2 ns (ss_cold) | extracted blocks |
+| settle_rise | at most 250 ns | 104.2 ns | 117.2 ns (ss_cold) | extracted blocks |
+| settle_fall | at most 250 ns | 95.89 ns | 106.2 ns (ss_cold) | extracted blocks |
+| gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted blocks |
+| gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted blocks |
+| ugb_fast | at least 8 MHz | 13.9 MHz | 12.64 MHz (ff_hot_1v62) | extracted blocks |
+| ugb_low | at least 0.5 MHz | 1.62 MHz | 1.546 MHz (ff_hot_1v62) | extracted blocks |
+| pm_fast | at least 55 deg | 78.81 deg | 70.94 deg (ff_hot) | extracted blocks |
+| pm_low | at least 55 deg | 84.84 deg | 76.51 deg (ff_hot_1v62) | extracted blocks |
+| psrr_10k | at least 55 dB | 76.33 dB | 74.4 dB (ss_cold) | extracted blocks |
+| psrr_1m | at least 15 dB | 36.19 dB | 34.41 dB (ss_cold) | extracted blocks |
+| offset_sigma | at most 3 mV | 1.665 mV | 1.665 mV (tt, sigma of 30 samples) | extracted blocks |
+| idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted blocks |
+| idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted blocks |
+| model_settle | at most 15 % | 7.676 % | 12.19 % (ff_hot_1v62) | model against extracted blocks |
+| noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted blocks |
+| thd (stretch) | at most -60 dBc | -88.89 dBc | -88.89 dBc (tt) | extracted blocks |
+| function_low_settle (project) | at most 2500 ns | 976.1 ns | 1138 ns (ss_cold) | extracted blocks |
+| function_track (project) | at most 5 mV | 0.1422 mV | 0.221 mV (ss_cold) | extracted blocks |
+| function_low_track (project) | at most 5 mV | 0.2428 mV | 0.4252 mV (ss_cold) | extracted blocks |
+| ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.812 MHz (ff_hot_1v62) | extracted blocks |
+| ugb_low_0v1 (project) | at least 0.5 MHz | 1.506 MHz | 1.393 MHz (ff_hot_1v62) | extracted blocks |
+| pm_fast_0v6 (project) | at least 55 deg | 78.09 deg | 69.89 deg (ff_hot_1v62) | extracted blocks |
+| pm_low_0v6 (project) | at least 55 deg | 84.7 deg | 76.26 deg (ff_hot_1v62) | extracted blocks |
+| pd_jump (project) | at most 30 mV | 19.89 mV | 27.48 mV (ff_hot) | extracted blocks |
+| headroom_pair (project) | at least 50 mV | 222.2 mV | 81.72 mV (ff_hot_1v62) | extracted blocks |
+| headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted blocks |
+| settle_boost_rise (project) | at most 125 ns | 56.86 ns | 57.89 ns (ff_hot_1v62) | extracted blocks |
+| settle_boost_fall (project) | at most 125 ns | 50.05 ns | 56.52 ns (ff_hot) | extracted blocks |
+| settle_fine_rise (project) | at most 150 ns | 116.3 ns | 131.6 ns (ss_cold) | extracted blocks |
+| settle_fine_fall (project) | at most 150 ns | 109.5 ns | 121.9 ns (ss_cold) | extracted blocks |
+| settle_boost_fine_rise (project) | at most 125 ns | 63.18 ns | 71.32 ns (ff_hot) | extracted blocks |
+| settle_boost_fine_fall (project) | at most 125 ns | 59.55 ns | 67.25 ns (ff_hot_1v62) | extracted blocks |
+| function_boost_settle (project) | at most 125 ns | 56.88 ns | 57.9 ns (ff_hot_1v62) | extracted blocks |
+| function_boost_track (project) | at most 5 mV | 0.09865 mV | 0.1865 mV (ff_hot) | extracted blocks |
+| function_boost_ignored (project) | at most 1 mV | 0.1576 mV | 0.2065 mV (ff_hot) | extracted blocks |
+| gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted blocks |
+| ugb_boost (project) | at least 16 MHz | 22.74 MHz | 20.99 MHz (ff_hot_1v62) | extracted blocks |
+| ugb_boost_0v1 (project) | at least 12 MHz | 18.44 MHz | 14.83 MHz (ff_hot_1v62) | extracted blocks |
+| pm_boost (project) | at least 55 deg | 68.2 deg | 61.49 deg (ff_hot) | extracted blocks |
+| pm_boost_0v1 (project) | at least 55 deg | 71.49 deg | 68.43 deg (ff_hot) | extracted blocks |
+| pm_boost_0v6 (project) | at least 55 deg | 67.19 deg | 60.93 deg (ff_hot) | extracted blocks |
+| idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted blocks |
+| boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted blocks |
+| headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.99 mV (ff_hot_1v62) | extracted blocks |
+| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.501 mV (ff_hot) | extracted blocks |
+| gain_margin_fast (project) | at least 10 dB | 13.64 dB | 12.97 dB (ss_cold) | extracted blocks |
+| gain_margin_fast_0v1 (project) | at least 10 dB | 15.76 dB | 14.47 dB (ss_cold) | extracted blocks |
+| gain_margin_fast_0v6 (project) | at least 10 dB | 13.79 dB | 13.79 dB (tt) | extracted blocks |
+| gain_margin_low (project) | at least 10 dB | 18.17 dB | 16.97 dB (ss_cold) | extracted blocks |
+| gain_margin_low_0v1 (project) | at least 10 dB | 19.08 dB | 17.7 dB (ss_cold) | extracted blocks |
+| gain_margin_low_0v6 (project) | at least 10 dB | 18.12 dB | 17.08 dB (ss_cold) | extracted blocks |
+| gain_margin_boost (project) | at least 10 dB | 15.4 dB | 13.45 dB (ss_cold) | extracted blocks |
+| gain_margin_boost_0v1 (project) | at least 10 dB | 17.8 dB | 15.1 dB (ss_cold) | extracted blocks |
+| gain_margin_boost_0v6 (project) | at least 10 dB | 15.52 dB | 14.37 dB (ff_hot_1v62) | extracted blocks |
+| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.92 deg (ff_hot_1v62 sample 9) | extracted blocks |
+| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 69.48 deg (ff_hot_1v62 sample 9) | extracted blocks |
+| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.52 deg (ff_hot_1v62 sample 16) | extracted blocks |
+| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.42 deg (ff_hot_1v62 sample 20) | extracted blocks |
 
 <!-- end table -->
 
@@ -194,24 +210,38 @@ The offset sigma is that of 30 fixed-seed mismatch samples at tt. The
 extracted pair is sixteen separate fingers, each with its own mismatch draw,
 so it reads lower than the schematic's two devices of eight fingers (2.37 mV
 from 30 samples of the present schematic, whose draws differ from those of the
-earlier circuit's 1.62 mV since the instances changed).
+earlier circuit's 1.62 mV since the instances changed). With every block
+extracted the draws fall on other instances again, and the same 30 seeds read
+1.66 mV, where they read 1.41 mV with only the two stages extracted; a sigma
+from 30 samples is itself uncertain by about 13 %.
 
 The drawn blocks are judged alone as well. `signoff run signoff/thabu_input.toml`
 holds the first stage's transconductance at 0.35 V in with the driver as its load
 (102.6 uS at tt, 94.8 uS worst at ff_hot, at least 50.3 uS for the 8 MHz row),
 and `signoff run signoff/thabu_output.toml` holds the second stage's gain at
 0.35 V out under the Miller network, output switch and 2 pF (36.9 dB at tt,
-36.7 dB worst at ff_hot, at least 26 dB). Both end SIGNOFF PASS with zero DRC
-errors in Magic and KLayout and an LVS match.
+36.7 dB worst at ff_hot, at least 26 dB). The other three hold one property
+each with a real load:
+
+| configuration | row | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| `signoff/thabu_bias.toml` | bank_boost_ratio, a mirrored unit's current in boost over fast | 2.074 | 2.106 | 2.050 | 1.9 to 2.2 |
+| `signoff/thabu_miller.toml` | miller_zero, the fast-mode zero with the native Rz device | 23.0 MHz | 20.1 MHz | 27.3 MHz | 16.5 to 45 MHz |
+| `signoff/thabu_switch.toml` | switch_ron, the output switch at 0.6 V out | 0.157 kohm | 0.354 kohm | 0.139 kohm | at most 0.4 kohm |
+| `signoff/thabu_switch.toml` | switch_lead, the output switch opening ahead of the first clamp | 268 ps | 541 ps | 188 ps | at least 0 ps |
+
+All five end SIGNOFF PASS with zero DRC errors in Magic and KLayout and an LVS
+match.
 
 `make crossings` runs the short benches at seven more crossings of the ranges
-on the extracted core and records every row in `doc/crossings.txt`, where all
-are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
--40 C), 59.9 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 9.1 MHz in fast
-mode at 0.1 V out (ff, 1.98 V, 85 C, high passives) and 12.3 dB of gain margin
-(fast mode at ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
+with every block extracted and records every row in `doc/crossings.txt`, where
+all are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
+-40 C), 61.5 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 8.8 MHz in fast
+mode at 0.1 V out (ff, 1.98 V, 85 C, high passives), 12.3 dB of gain margin
+(fast mode at ss, 1.62 V, 85 C) and 145.6 ns of fast settling to 0.25 mV
+against 150 ns (ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
 rows too, with 20 samples at each crossing, and the worst sample keeps
-59.3 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
+61.1 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
 
 ## Model
 
@@ -233,21 +263,22 @@ driver's gate-drain capacitance and the stage's conductance follow the stage
 voltage between the three levels, since both grow as the driver nears triode
 at the bottom of the range. The model covers fast mode; boost is not in it yet.
 
-The model's settling agrees with the transistors within 7.7 % at tt, 6.5 % at
-ss_cold, 5.4 % at ff_hot and 13.9 % at ff_hot_1v62 (row model_settle, at most
-15 %, `signoff run signoff/thabu.toml`). At the ff corners the falling step reaches the 1 mV band near a plateau of
+The model's settling agrees with the transistors within 7.7 % at tt, 6.4 % at
+ss_cold, 12.1 % at ff_hot and 12.2 % at ff_hot_1v62 (row model_settle, at most
+15 %, `signoff run signoff/thabu.toml`, every block extracted). At the ff corners the falling step reaches the 1 mV band near a plateau of
 about 1 mV, which lasts while vbp recovers from its kick and which the model
 leaves out, so agreement there moves by several percent with small changes of
 the circuit (14 to 17 % for designs next to this one, `doc/notes.rst`). At the four corners its PSRR is within
-0.05 dB of the psrr bench, its unity-gain frequency within 0.6 MHz and its
-phase margin within 0.6 degree of the loop bench at 0.35 V, and its noise
+0.06 dB of the psrr bench, its unity-gain frequency within 0.3 MHz and its
+phase margin within 0.4 degree of the loop bench at 0.35 V, and its noise
 within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
-only) is 0.25 mV above that of the 30 samples. The datasheet holds its figures
+only) equals that of the 30 samples, which read 0.25 mV lower with only the two
+stages extracted. The datasheet holds its figures
 at every corner.
 
 ## Long sweeps
 
-`make sweeps` runs what is too long for CI on the extracted core and records
+`make sweeps` runs what is too long for CI on the extracted blocks and records
 each result, failures included, in `doc/sweeps/` with the command that made it.
 The records in `doc/sweeps/` were made on the circuit before the boost speed and
 the cascode (two speeds, load without cascode, driver L 1 um) and have not been
@@ -277,7 +308,8 @@ last leaves the band.
 ![Function bench at tt](doc/function_tt.png)
 
 `make plots` draws this plot and those of the datasheet from benches at tt
-with the core extracted.
+with the input and output stages extracted; the plots were not drawn again
+once the other three blocks were.
 
 ## Sign-off
 
