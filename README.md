@@ -308,8 +308,7 @@ last leaves the band.
 ![Function bench at tt](doc/function_tt.png)
 
 `make plots` draws this plot and those of the datasheet from benches at tt
-with the input and output stages extracted; the plots were not drawn again
-once the other three blocks were.
+with every block extracted.
 
 ## Sign-off
 

@@ -257,7 +257,7 @@ and phase margin are shown beside the loop bench's in the electrical table.
 
 ## Plots
 
-Every plot is drawn by `make plots` from benches at tt with the core
+Every plot is drawn by `make plots` from benches at tt with every block
 extracted.
 
 ![Fast-mode steps](step_fast.png)
