@@ -624,3 +624,90 @@ ignored in low mode (0.003 mV), PSRR, noise and THD at the four corners. Not
 checked: the native device drawn, mismatch at 0.1 V out and in low mode, the
 open load with mismatch, charge injection at speed changes other than fast to
 low.
+
+Review of the drawn bias bank, Miller network and switch
+--------------------------------------------------------
+
+The three block scripts, their plots and their extracted netlists were read by
+a reviewer with no part in the layout, who measured the drawn geometry from the
+GDS and reran the loop, settle, supply and gain benches at the four corners on
+copies of the extracted netlists edited for each case. Magic's extraction
+gives the devices no SA and SB (the distances from each gate to the ends of its
+diffusion), though the kit's pfet_01v8 model shifts threshold and mobility with
+them, so the case of L1 gives the 83 units of 4 um by 1 um in the bias bank, the
+tail and the load the SA and SB measured from the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The bias diode's drain strip ended its diffusion (SA 8.03 um, SB
+       0.29 um), and so did the first bank unit of the other diffusion, where
+       every tail and load unit has a dummy on each side (1.58 um or more). A
+       unit at SB 0.29 um drew 22.2 nA against 11.2 nA in mid-row at the same
+       gate voltage. With the drawn SA and SB the fast supply current fell from
+       72.8 to 44.1 uA at tt, ugb_fast read 7.90 MHz at tt and 7.35 MHz at
+       ss_cold (limit 8), ugb_fast_0v1 6.65 to 7.04 MHz, boost_ratio 2.42 to
+       2.78 (limit 2.2) and settle_fine_rise 158 to 205 ns (limit 150).
+     - high
+     - Two dummies on vbp now follow the diode (SB 2.87 um), the other
+       diffusion begins on a vdd dummy and ends on a dummy on bank, so every
+       unit sits at least one dummy from a diffusion's end (1.58 um).
+     - The same edited netlists with the final geometry's SA and SB, run by
+       hand at the four corners and not in CI: fast supply current 68.2 to
+       70.6 uA, boost_ratio 2.05 to 2.14, ugb_fast 12.1 MHz or more,
+       settle_fine_rise 136.9 ns at most. signoff cannot see this case.
+   * - L2
+     - The extraction puts 50.6 fF between stage and tap beside the MIM device;
+       46.3 fF of it is metal4 over metal3 (550.5 um2 at 84 aF/um2) where the
+       MIM's top plate, on tap, lies between the two. The device already holds
+       that capacitance, so the simulated Cc is 1.20 pF where 1.15 pF is drawn.
+       With the 46.3 fF taken out: pm_boost_0v6 at ff_hot 59.2 deg (signed off
+       60.9), pm_boost_0v6_mismatch at ff_hot_1v62 59.4 deg (61.4),
+       model_settle at ff_hot_1v62 14.2 % (12.2, limit 15). No row fails.
+     - medium
+     - Not changed. signoff's own extraction is what every bench simulates,
+       and a project netlist cannot replace it, since it would hold under half
+       of Magic's capacitance. The margins above are the ones to quote.
+     - The reviewer's edited netlists (loop, settle and model benches at
+       ff_hot and ff_hot_1v62, with 20 mismatch samples), run by hand.
+   * - L3
+     - The bias unit gates were 1.09 um from the n-well's edge, against
+       1.99 um in the tail row and 3.05 um or more in the load array. The kit
+       has no model for the well's proximity, so no figure shows it.
+     - low
+     - The bias row's tap ring moved out by 0.9 um, which puts its gates 2 um
+       from the well's edge as in the tail row.
+     - Geometry, measured from the GDS.
+   * - L4
+     - XRL's lower strip faced 2.8 um of open field along 11 um of its length
+       instead of poly at 0.48 um.
+     - low
+     - A 6 um dummy strip on vss fills that side.
+     - ``signoff run signoff/thabu_miller.toml`` (DRC, LVS).
+   * - L5
+     - thabu_bias is over its 150 um2 budget (338 um2 then, 478 um2 with L1
+       and L3), and the five blocks sum to 4610 um2 where the plan had
+       4102 um2, which leaves less of the macro's 6000 um2 for rings and
+       routes.
+     - low
+     - Not changed. The resistor of the cascode gates takes 200 um2.
+     - The macro's area row when the top cell is drawn.
+
+Checked and found sound in that review: DRC (Magic's full rules, with the tap
+distances, and the kit's KLayout deck) and LVS of all three blocks; the MIM's
+top plate on tap and listed first, its bottom plate on stage with 13.8 fF to the
+substrate against 3.9 fF on tap; XRC's eight strips with poly at 0.48 um on
+both sides of each; the bias, tail and load units drawn by the same generator
+at the same width, length, pitch and orientation; every n-well on vdd with a
+tap tied in metal, every p-tap ring on vss, no floating well or substrate net;
+no coupling from stage or out to vbp in the three blocks (0.002 fF from out,
+0.007 fF from boost); 1 to 4 fF added to first, rmid and tap by each block,
+which puts their poles above 1 GHz; the fast and fastb kicks on vbp near
+0.3 mV. Not checked: the routes between blocks, which are still estimated loads.

@@ -426,7 +426,8 @@ Three planted faults patched only ``cells/thabu_switch.spice`` and one only
 extraction, no bench saw the patch and none of the four rows failed. Each
 fault is now the same slip drawn in the layout and written in the schematic, so
 that the patched layout still matches in LVS, and the fault check rebuilds the
-layout. The double bias diode became a bank unit's drain strip drawn onto vbp,
+layout. The double bias diode became a drain strip of two bank units drawn onto vbp
+(a diode of three units),
 and the plain enable inverter keeps the two lower stack devices with drain and
 source on the rails, since LVS keeps a device whose gate is on a signal.
 
@@ -440,3 +441,21 @@ from stage to out, because stage's metal2 ran over the out strips and metal1
 covered every strip along its whole length. Out's metal now covers only the
 lower third of its strips and stage's the upper half, each on its own metal2,
 for 0.91 fF, 0.73 fF of it in the device's own fingers.
+
+Bias diode at the end of its diffusion
+--------------------------------------
+
+The first drawing of the bias row ended the left diffusion on the diode's drain
+strip (vbp), since that strip can't be shared with a bank unit or a vdd dummy,
+and began the right one on a bank unit. Every unit it mirrors has a dummy on
+each side. The kit's pfet_01v8 model moves the threshold with the distance from
+the gate to the ends of the diffusion (SA and SB), and a unit at SB 0.29 um
+drew 22.2 nA where one in mid-row drew 11.2 nA at the same gate voltage. The
+diode then sat a threshold shift away from the tail and load units, and with
+the drawn distances put into the extracted netlists by hand the fast supply
+current fell from 72.8 to 44.1 uA, ugb_fast to 7.35 MHz at ss_cold and
+boost_ratio rose to 2.78. Magic's extraction writes no SA or SB, so none of the
+signoff runs showed it. Two dummies on vbp now follow the diode, and the right
+diffusion begins on a vdd dummy and ends on a dummy on bank. With the final
+distances the same hand runs give 68.2 to 70.6 uA, ugb_fast of 12.1 MHz or
+more and boost_ratio 2.05 to 2.14 (review finding L1).

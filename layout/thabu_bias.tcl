@@ -5,18 +5,21 @@ begin_cell thabu_bias
 # ROW
 # Fingers of 4 um at L = 1 um on the 1.29 um pitch of the tail and load units. The
 # diode's drain strip (vbp) can't be shared with a bank unit or a dummy, so the row
-# is two diffusions on one finger grid, with slot 7 left empty:
-#   left  (slots 0 to 6):  dummy, four bank units, XMS, XMD
-#   right (slots 8 to 13): five bank units, dummy
-# Strips 0 to 7 are vdd vdd bank vdd bank vdd stack vbp, strips 8 to 14 bank vdd bank
-# vdd bank vdd vdd.
+# is two diffusions on one finger grid, with slot 9 left empty:
+#   left  (slots 0 to 8):   dummy, four bank units, XMS, XMD, two dummies on vbp
+#   right (slots 10 to 16): dummy, five bank units, dummy on bank
+# Strips 0 to 9 are vdd vdd bank vdd bank vdd stack vbp vbp vbp, strips 10 to 17 vdd vdd
+# bank vdd bank vdd bank bank.
+# The diode and every bank unit sit at least one dummy from the end of their diffusion, as
+# the tail and load units do, since the kit's models shift the threshold with the distance
+# to the diffusion's end: at the bare end the diode drew 1.6 times a unit's current.
 set pitch 1.29
-set row_x 0.91
-set row_y 0.78
-set right_x [expr {$row_x + 8 * $pitch}]
+set row_x 1.81
+set row_y 1.68
+set right_x [expr {$row_x + 10 * $pitch}]
 
-place XLEFT sky130_fd_pr__pfet_01v8 $row_x $row_y w 4 l 1 nf 7 topc 1 botc 0
-place XRIGHT sky130_fd_pr__pfet_01v8 $right_x $row_y w 4 l 1 nf 6 topc 1 botc 0
+place XLEFT sky130_fd_pr__pfet_01v8 $row_x $row_y w 4 l 1 nf 9 topc 1 botc 0
+place XRIGHT sky130_fd_pr__pfet_01v8 $right_x $row_y w 4 l 1 nf 7 topc 1 botc 0
 
 proc strip {k} {
     global row_x pitch
@@ -29,40 +32,48 @@ proc gate_pad {slot} {
 }
 
 # WELL AND TAPS
-set row_right [expr {$right_x + 6 * $pitch + 0.47}]
+# The gates sit 2 um in from the well's edge, as in the tail row.
+set row_right [expr {$right_x + 7 * $pitch + 0.47}]
 set nring_x0 0.2
-set nring_x1 [expr {$row_right + 0.89}]
+set nring_x1 [expr {$row_right + 1.79}]
 set nring_y0 0.2
-set nring_y1 [expr {$row_y + 5.505}]
+set nring_y1 [expr {$row_y + 6.405}]
 set block_x1 [expr {$nring_x1 + 0.2}]
 rect nwell 0 0 $block_x1 [expr {$nring_y1 + 0.2}]
 tap_ring nsd nsc $nring_x0 $nring_y0 $nring_x1 $nring_y1
 
 # GATES
-# vbp bar over the unit gates, the diode's drain strip up into it
+# vbp bars over the unit gates on each side of the empty slot, the diode's drain and the
+# vbp dummies' strips up into the left one
 set pad_y0 [expr {$row_y + 4.515}]
 set pad_y1 [expr {$row_y + 4.745}]
 set strip_top [expr {$row_y + 4.2}]
-rect m1 [gate_pad 1] $pad_y0 [expr {[gate_pad 12] + 0.96}] $pad_y1
-vstrap m1 [strip 7] $strip_top $pad_y1 0.23
+set vbp_x [strip 9.5]
+rect m1 [gate_pad 1] $pad_y0 [expr {$vbp_x + 0.21}] $pad_y1
+foreach k {7 8 9} {
+    vstrap m1 [strip $k] $strip_top $pad_y1 0.23
+}
+rect m1 [gate_pad 11] $pad_y0 [expr {[gate_pad 15] + 0.96}] $pad_y1
 
 # dummy gates to their outer strips
 rect m1 [expr {[strip 0] - 0.115}] $pad_y0 [expr {[gate_pad 0] + 0.96}] $pad_y1
 vstrap m1 [strip 0] $strip_top $pad_y1 0.23
-rect m1 [gate_pad 13] $pad_y0 [expr {[strip 14] + 0.115}] $pad_y1
-vstrap m1 [strip 14] $strip_top $pad_y1 0.23
+rect m1 [expr {[strip 10] - 0.115}] $pad_y0 [expr {[gate_pad 10] + 0.96}] $pad_y1
+vstrap m1 [strip 10] $strip_top $pad_y1 0.23
+rect m1 [gate_pad 16] $pad_y0 [expr {[strip 17] + 0.115}] $pad_y1
+vstrap m1 [strip 17] $strip_top $pad_y1 0.23
 
 # SOURCES AND DRAINS
 set stack_y [expr {$row_y + 0.75}]
 set bank_y [expr {$row_y + 1.55}]
 set vdd_y [expr {$row_y + 3.2}]
 
-hstrap m2 [expr {[strip 2] - 0.3}] [expr {[strip 12] + 0.3}] $bank_y 0.5
-foreach k {2 4 8 10 12} {
+hstrap m2 [expr {[strip 2] - 0.3}] [expr {[strip 17] + 0.3}] $bank_y 0.5
+foreach k {2 4 12 14 16 17} {
     via1 [strip $k] $bank_y
 }
 hstrap m2 $nring_x0 $nring_x1 $vdd_y 0.5
-foreach k {0 1 3 5 9 11 13 14} {
+foreach k {0 1 3 5 10 11 13 15} {
     via1 [strip $k] $vdd_y
 }
 via1 [expr {$nring_x0 + 0.205}] $vdd_y
@@ -115,12 +126,14 @@ foreach x0 [list $left_x0 [expr {$right_x1 - 0.5}]] {
 }
 
 # VBP
-# one metal3 line along the top edge, fed from the gate bar in the empty slot
+# one metal3 line along the top edge, fed from the gate bars at the empty slot
 # and from the resistor's upper active strip
 set top_y [expr {$rring_y1 - 0.2}]
-set vbp_x [strip 7.5]
 set vbp_y [expr {$row_y + 4.63}]
 via_stack $vbp_x $vbp_y
+set bar_x [expr {[gate_pad 11] + 0.48}]
+hstrap m2 $vbp_x $bar_x $vbp_y 0.42
+via1 $bar_x $vbp_y
 vstrap m3 $vbp_x $vbp_y $rring_y1 0.4
 via_stack $via_x [res_y 8]
 vstrap m3 $via_x [res_y 8] $rring_y1 0.4

@@ -47,6 +47,11 @@ place_across XRL2 sky130_fd_pr__res_high_po_0p35 $x0 $rl2_y l 18
 place_across XRB sky130_fd_pr__res_high_po_0p69 $xb $rb_y l 7
 place_across XRD2 sky130_fd_pr__res_high_po_0p69 $xb $dummy_low l 7
 
+# XRL's lower strip sees poly under its left part too, not open field
+set fill_length 6
+set fill_y [expr {$rb_y + 0.69 - 0.35}]
+place_across XRD3 sky130_fd_pr__res_high_po_0p35 $x0 $fill_y l $fill_length
+
 tap_ring psd psc 0 $ring_y0 $cap_w $ring_y1 $ring
 pin vss metal1 0 [expr {$ring_y0 + 2.0}] $ring [expr {$ring_y0 + 3.0}]
 
@@ -61,6 +66,11 @@ foreach x [list $left_head $right_head] {
 }
 foreach x [list $tap_head $right_head] {
     rect metal1 [expr {$x - 0.5}] [expr {$ring_y0 + 0.2}] [expr {$x + 0.5}] [mid $dummy_low 0.69]
+}
+
+set fill_right [expr {$x0 + $fill_length + 1.5 * $head}]
+foreach x [list $left_head $fill_right] {
+    rect metal1 [expr {$x - 0.5}] [expr {$ring_y0 + 0.2}] [expr {$x + 0.5}] [mid $fill_y 0.35]
 }
 
 # XRL's two strips in series at the left end

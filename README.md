@@ -84,16 +84,20 @@ for all five.
 |---|---|---|---|
 | thabu_input | pair as two rows, ABBA over BAAB in units of two 15 um fingers, one dummy at each row end; twelve tail units in a row above with end dummies; mirror interdigitated in one row with end dummies; one n-well on vdd with its tap ring, one p-tap ring on vss | 1457 um2 | 251 fF |
 | thabu_output | driver's eight fingers in one row with end dummies in a p-tap ring on vss; the cascode's eight fingers in a row with end dummies; sixty load units as 6 x 10 inside a ring of dummy units; one n-well on vdd for cascode and load | 1592 um2 | 249 fF |
-| thabu_bias | the two diode units in the middle of one row of W 4 um, L 1 um units with the nine bank units, a dummy at each end, in an n-well on vdd with its tap ring; the 100 kohm resistor to the cascode gates as eight 12.5 um strips in series with a dummy strip at each side, in a p-tap ring on vss | 338 um2 | 45 fF |
-| thabu_miller | MIM capacitor of 23.85 um with its bottom plate (metal3) on stage and its top plate on tap; the low-mode resistor as two 18 um strips and the fast resistor as one 7 um strip, parallel, with a dummy strip at each side, in a p-tap ring on vss | 792 um2 | 71 fF |
+| thabu_bias | the diode and the nine bank units in one row of W 4 um, L 1 um units, as two diffusions that each end on dummies (two on vbp beside the diode), in an n-well on vdd with its tap ring 2 um out; the 100 kohm resistor to the cascode gates as eight 12.5 um strips in series with a dummy strip at each side, in a p-tap ring on vss | 478 um2 | 60 fF |
+| thabu_miller | MIM capacitor of 23.85 um with its bottom plate (metal3) on stage and its top plate on tap; the low-mode resistor as two 18 um strips and the fast resistor as one 7 um strip, parallel, with dummy strips on every open side, in a p-tap ring on vss | 792 um2 | 72 fF |
 | thabu_switch | Rz switches, native Rz device and output switch in the bottom row; the remaining NMOS in a row above; every PMOS in one n-well on vdd; one p-tap ring on vss | 291 um2 | 86 fF |
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of
 `signoff run` on each block's configuration (`signoff/thabu_input.toml` and so
-on). Every dummy has all its terminals on one supply, so LVS drops it. The rings
+on). Every dummy has all its terminals on one net, so LVS drops it. The rings
 that tap the substrate are all vss. The bias row is two diffusions on one finger
 grid, since the diode's drain strip (vbp) can't be shared with a bank unit or a
-dummy; one finger slot beside the diode stays empty.
+vdd dummy. Each diffusion ends on dummies, as the tail and load rows do, because
+the kit's models move the threshold with the distance to the end of the
+diffusion (Magic's extraction does not pass that distance on, so no bench sees
+it): with its drain strip at the bare end the diode carried 1.6 times a unit's
+current at the same gate voltage.
 
 `make parasitics` prints the capacitance on each port net of each block's
 extraction beside the schematic's, which has none. Inside the blocks, first has
@@ -101,10 +105,12 @@ extraction beside the schematic's, which has none. Inside the blocks, first has
 network (0.3 fF of it to rmid) and 1.1 fF in the switch. rmid has 1.5 and
 2.7 fF, tap 55 and 2.3 fF, and stage 64 and 1.8 fF in the Miller network and
 the switch. Most of tap's and stage's is the extraction's 50.6 fF between the
-capacitor's plates, beside the MIM device itself, so the Miller network reads
-1.20 pF at tt where the schematic has 1.15 pF. The bottom plate has 13.8 fF to
-the substrate on stage. vbp has 16.2 fF in the bias block (8.4 fF of it to
-vdd) and 6.9 fF in the switch, with 0.007 fF from boost.
+capacitor's plates, so the Miller network reads 1.20 pF at tt where the
+schematic has 1.15 pF. 46.3 fF of that is metal4 over metal3 where the MIM's own
+top plate lies between them, which the MIM device already holds, so the
+simulated Cc is about 4 % above the drawn one (`doc/design_review.rst`). The
+bottom plate has 13.8 fF to the substrate on stage. vbp has 17.3 fF in the bias
+block (9.0 fF of it to vdd) and 6.9 fF in the switch, with 0.007 fF from boost.
 
 In `cells/thabu.spice` the loads on vbp, vbc, first, mirror, stage, out, rmid
 and tap (10, 5, 10, 5, 10, 30, 5 and 5 fF, at about 0.1 fF/um) stand only for
@@ -138,64 +144,64 @@ the timing figures and the model's figures at every corner.
 |---|---|---|---|---|
 | function_tt | at most 250 ns | 104.2 ns | 104.2 ns (tt) | extracted blocks |
 | function | at most 250 ns | 104.2 ns | 117.2 ns (ss_cold) | extracted blocks |
-| settle_rise | at most 250 ns | 104.2 ns | 117.2 ns (ss_cold) | extracted blocks |
-| settle_fall | at most 250 ns | 95.89 ns | 106.2 ns (ss_cold) | extracted blocks |
+| settle_rise | at most 250 ns | 104.3 ns | 117.2 ns (ss_cold) | extracted blocks |
+| settle_fall | at most 250 ns | 95.94 ns | 106.2 ns (ss_cold) | extracted blocks |
 | gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted blocks |
 | gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted blocks |
 | ugb_fast | at least 8 MHz | 13.9 MHz | 12.64 MHz (ff_hot_1v62) | extracted blocks |
 | ugb_low | at least 0.5 MHz | 1.62 MHz | 1.546 MHz (ff_hot_1v62) | extracted blocks |
-| pm_fast | at least 55 deg | 78.81 deg | 70.94 deg (ff_hot) | extracted blocks |
+| pm_fast | at least 55 deg | 78.81 deg | 70.93 deg (ff_hot) | extracted blocks |
 | pm_low | at least 55 deg | 84.84 deg | 76.51 deg (ff_hot_1v62) | extracted blocks |
 | psrr_10k | at least 55 dB | 76.33 dB | 74.4 dB (ss_cold) | extracted blocks |
-| psrr_1m | at least 15 dB | 36.19 dB | 34.41 dB (ss_cold) | extracted blocks |
-| offset_sigma | at most 3 mV | 1.665 mV | 1.665 mV (tt, sigma of 30 samples) | extracted blocks |
+| psrr_1m | at least 15 dB | 36.18 dB | 34.4 dB (ss_cold) | extracted blocks |
+| offset_sigma | at most 3 mV | 1.418 mV | 1.418 mV (tt, sigma of 30 samples) | extracted blocks |
 | idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted blocks |
 | idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted blocks |
-| model_settle | at most 15 % | 7.676 % | 12.19 % (ff_hot_1v62) | model against extracted blocks |
+| model_settle | at most 15 % | 7.625 % | 12.14 % (ff_hot_1v62) | model against extracted blocks |
 | noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted blocks |
 | thd (stretch) | at most -60 dBc | -88.89 dBc | -88.89 dBc (tt) | extracted blocks |
-| function_low_settle (project) | at most 2500 ns | 976.1 ns | 1138 ns (ss_cold) | extracted blocks |
+| function_low_settle (project) | at most 2500 ns | 976 ns | 1138 ns (ss_cold) | extracted blocks |
 | function_track (project) | at most 5 mV | 0.1422 mV | 0.221 mV (ss_cold) | extracted blocks |
-| function_low_track (project) | at most 5 mV | 0.2428 mV | 0.4252 mV (ss_cold) | extracted blocks |
-| ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.812 MHz (ff_hot_1v62) | extracted blocks |
+| function_low_track (project) | at most 5 mV | 0.2431 mV | 0.4252 mV (ss_cold) | extracted blocks |
+| ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.813 MHz (ff_hot_1v62) | extracted blocks |
 | ugb_low_0v1 (project) | at least 0.5 MHz | 1.506 MHz | 1.393 MHz (ff_hot_1v62) | extracted blocks |
 | pm_fast_0v6 (project) | at least 55 deg | 78.09 deg | 69.89 deg (ff_hot_1v62) | extracted blocks |
 | pm_low_0v6 (project) | at least 55 deg | 84.7 deg | 76.26 deg (ff_hot_1v62) | extracted blocks |
-| pd_jump (project) | at most 30 mV | 19.89 mV | 27.48 mV (ff_hot) | extracted blocks |
+| pd_jump (project) | at most 30 mV | 19.88 mV | 27.5 mV (ff_hot) | extracted blocks |
 | headroom_pair (project) | at least 50 mV | 222.2 mV | 81.72 mV (ff_hot_1v62) | extracted blocks |
 | headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted blocks |
-| settle_boost_rise (project) | at most 125 ns | 56.86 ns | 57.89 ns (ff_hot_1v62) | extracted blocks |
+| settle_boost_rise (project) | at most 125 ns | 56.84 ns | 57.87 ns (ff_hot_1v62) | extracted blocks |
 | settle_boost_fall (project) | at most 125 ns | 50.05 ns | 56.52 ns (ff_hot) | extracted blocks |
-| settle_fine_rise (project) | at most 150 ns | 116.3 ns | 131.6 ns (ss_cold) | extracted blocks |
-| settle_fine_fall (project) | at most 150 ns | 109.5 ns | 121.9 ns (ss_cold) | extracted blocks |
-| settle_boost_fine_rise (project) | at most 125 ns | 63.18 ns | 71.32 ns (ff_hot) | extracted blocks |
-| settle_boost_fine_fall (project) | at most 125 ns | 59.55 ns | 67.25 ns (ff_hot_1v62) | extracted blocks |
-| function_boost_settle (project) | at most 125 ns | 56.88 ns | 57.9 ns (ff_hot_1v62) | extracted blocks |
-| function_boost_track (project) | at most 5 mV | 0.09865 mV | 0.1865 mV (ff_hot) | extracted blocks |
-| function_boost_ignored (project) | at most 1 mV | 0.1576 mV | 0.2065 mV (ff_hot) | extracted blocks |
+| settle_fine_rise (project) | at most 150 ns | 116.4 ns | 131.7 ns (ss_cold) | extracted blocks |
+| settle_fine_fall (project) | at most 150 ns | 109.6 ns | 122 ns (ss_cold) | extracted blocks |
+| settle_boost_fine_rise (project) | at most 125 ns | 63.13 ns | 71.35 ns (ff_hot) | extracted blocks |
+| settle_boost_fine_fall (project) | at most 125 ns | 59.48 ns | 67.12 ns (ff_hot_1v62) | extracted blocks |
+| function_boost_settle (project) | at most 125 ns | 56.85 ns | 57.88 ns (ff_hot_1v62) | extracted blocks |
+| function_boost_track (project) | at most 5 mV | 0.09863 mV | 0.1865 mV (ff_hot) | extracted blocks |
+| function_boost_ignored (project) | at most 1 mV | 0.1576 mV | 0.2063 mV (ff_hot) | extracted blocks |
 | gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted blocks |
 | ugb_boost (project) | at least 16 MHz | 22.74 MHz | 20.99 MHz (ff_hot_1v62) | extracted blocks |
 | ugb_boost_0v1 (project) | at least 12 MHz | 18.44 MHz | 14.83 MHz (ff_hot_1v62) | extracted blocks |
-| pm_boost (project) | at least 55 deg | 68.2 deg | 61.49 deg (ff_hot) | extracted blocks |
+| pm_boost (project) | at least 55 deg | 68.2 deg | 61.48 deg (ff_hot) | extracted blocks |
 | pm_boost_0v1 (project) | at least 55 deg | 71.49 deg | 68.43 deg (ff_hot) | extracted blocks |
-| pm_boost_0v6 (project) | at least 55 deg | 67.19 deg | 60.93 deg (ff_hot) | extracted blocks |
+| pm_boost_0v6 (project) | at least 55 deg | 67.19 deg | 60.92 deg (ff_hot) | extracted blocks |
 | idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted blocks |
 | boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted blocks |
 | headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.99 mV (ff_hot_1v62) | extracted blocks |
-| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.501 mV (ff_hot) | extracted blocks |
+| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.502 mV (ff_hot) | extracted blocks |
 | gain_margin_fast (project) | at least 10 dB | 13.64 dB | 12.97 dB (ss_cold) | extracted blocks |
 | gain_margin_fast_0v1 (project) | at least 10 dB | 15.76 dB | 14.47 dB (ss_cold) | extracted blocks |
-| gain_margin_fast_0v6 (project) | at least 10 dB | 13.79 dB | 13.79 dB (tt) | extracted blocks |
-| gain_margin_low (project) | at least 10 dB | 18.17 dB | 16.97 dB (ss_cold) | extracted blocks |
-| gain_margin_low_0v1 (project) | at least 10 dB | 19.08 dB | 17.7 dB (ss_cold) | extracted blocks |
-| gain_margin_low_0v6 (project) | at least 10 dB | 18.12 dB | 17.08 dB (ss_cold) | extracted blocks |
-| gain_margin_boost (project) | at least 10 dB | 15.4 dB | 13.45 dB (ss_cold) | extracted blocks |
+| gain_margin_fast_0v6 (project) | at least 10 dB | 13.78 dB | 13.78 dB (tt) | extracted blocks |
+| gain_margin_low (project) | at least 10 dB | 18.16 dB | 16.97 dB (ss_cold) | extracted blocks |
+| gain_margin_low_0v1 (project) | at least 10 dB | 19.07 dB | 17.69 dB (ss_cold) | extracted blocks |
+| gain_margin_low_0v6 (project) | at least 10 dB | 18.11 dB | 17.08 dB (ss_cold) | extracted blocks |
+| gain_margin_boost (project) | at least 10 dB | 15.39 dB | 13.45 dB (ss_cold) | extracted blocks |
 | gain_margin_boost_0v1 (project) | at least 10 dB | 17.8 dB | 15.1 dB (ss_cold) | extracted blocks |
 | gain_margin_boost_0v6 (project) | at least 10 dB | 15.52 dB | 14.37 dB (ff_hot_1v62) | extracted blocks |
-| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.92 deg (ff_hot_1v62 sample 9) | extracted blocks |
-| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 69.48 deg (ff_hot_1v62 sample 9) | extracted blocks |
-| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.52 deg (ff_hot_1v62 sample 16) | extracted blocks |
-| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.42 deg (ff_hot_1v62 sample 20) | extracted blocks |
+| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.65 deg (ff_hot_1v62 sample 18) | extracted blocks |
+| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 69.25 deg (ff_hot_1v62 sample 18) | extracted blocks |
+| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.45 deg (ff_hot_1v62 sample 1) | extracted blocks |
+| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.41 deg (ff_hot_1v62 sample 3) | extracted blocks |
 
 <!-- end table -->
 
@@ -210,10 +216,11 @@ The offset sigma is that of 30 fixed-seed mismatch samples at tt. The
 extracted pair is sixteen separate fingers, each with its own mismatch draw,
 so it reads lower than the schematic's two devices of eight fingers (2.37 mV
 from 30 samples of the present schematic, whose draws differ from those of the
-earlier circuit's 1.62 mV since the instances changed). With every block
-extracted the draws fall on other instances again, and the same 30 seeds read
-1.66 mV, where they read 1.41 mV with only the two stages extracted; a sigma
-from 30 samples is itself uncertain by about 13 %.
+earlier circuit's 1.62 mV since the instances changed). The draws fall on
+other instances whenever the extracted instances change: with every block
+extracted the same 30 seeds read 1.42 mV, and 1.66 mV with an earlier drawing
+of the bias row that had two dummies fewer. A sigma from 30 samples is itself
+uncertain by about 13 %.
 
 The drawn blocks are judged alone as well. `signoff run signoff/thabu_input.toml`
 holds the first stage's transconductance at 0.35 V in with the driver as its load
@@ -238,10 +245,10 @@ with every block extracted and records every row in `doc/crossings.txt`, where
 all are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
 -40 C), 61.5 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 8.8 MHz in fast
 mode at 0.1 V out (ff, 1.98 V, 85 C, high passives), 12.3 dB of gain margin
-(fast mode at ss, 1.62 V, 85 C) and 145.6 ns of fast settling to 0.25 mV
+(fast mode at ss, 1.62 V, 85 C) and 145.7 ns of fast settling to 0.25 mV
 against 150 ns (ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
 rows too, with 20 samples at each crossing, and the worst sample keeps
-61.1 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
+61.0 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
 
 ## Model
 
@@ -263,8 +270,8 @@ driver's gate-drain capacitance and the stage's conductance follow the stage
 voltage between the three levels, since both grow as the driver nears triode
 at the bottom of the range. The model covers fast mode; boost is not in it yet.
 
-The model's settling agrees with the transistors within 7.7 % at tt, 6.4 % at
-ss_cold, 12.1 % at ff_hot and 12.2 % at ff_hot_1v62 (row model_settle, at most
+The model's settling agrees with the transistors within 7.6 % at tt, 6.4 % at
+ss_cold, 12.1 % at ff_hot and 12.1 % at ff_hot_1v62 (row model_settle, at most
 15 %, `signoff run signoff/thabu.toml`, every block extracted). At the ff corners the falling step reaches the 1 mV band near a plateau of
 about 1 mV, which lasts while vbp recovers from its kick and which the model
 leaves out, so agreement there moves by several percent with small changes of
@@ -272,8 +279,7 @@ the circuit (14 to 17 % for designs next to this one, `doc/notes.rst`). At the f
 0.06 dB of the psrr bench, its unity-gain frequency within 0.3 MHz and its
 phase margin within 0.4 degree of the loop bench at 0.35 V, and its noise
 within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
-only) equals that of the 30 samples, which read 0.25 mV lower with only the two
-stages extracted. The datasheet holds its figures
+only) is 0.24 mV above that of the 30 samples. The datasheet holds its figures
 at every corner.
 
 ## Long sweeps

@@ -102,65 +102,65 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 | row | condition | min | typ (tt) | max | limit | unit | source | corners |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 104.2 | 104.2 | 104.2 | at most 250 | ns | extracted blocks | tt |
-| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 81.49 | 104.2 | 117.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 81.54 | 104.2 | 117.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 65.08 | 95.89 | 106.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 81.51 | 104.2 | 117.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 81.56 | 104.3 | 117.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 65.09 | 95.94 | 106.2 | at most 250 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_fast | open-loop DC gain, fast mode, output at 0.35 V | 70.61 | 71.33 | 71.33 | at least 66 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_low | open-loop DC gain, low mode, output at 0.35 V | 67.56 | 68.34 | 68.34 | at least 66 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 12.64 | 13.9 | 16.12 | at least 8 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.546 | 1.62 | 1.626 | at least 0.5 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 70.94 | 78.81 | 85.29 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 70.93 | 78.81 | 85.29 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 76.51 | 84.84 | 92.34 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74.4 | 76.33 | 77.88 | at least 55 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.41 | 36.19 | 37.55 | at least 15 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.665 | 1.665 | 1.665 | at most 3 | mV | extracted blocks | tt (sigma of 30 samples) |
+| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.4 | 36.18 | 37.54 | at least 15 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.418 | 1.418 | 1.418 | at most 3 | mV | extracted blocks | tt (sigma of 30 samples) |
 | idd_fast | current from VDD in fast mode, reference current included, from a transient | 72.83 | 72.83 | 72.83 | at most 140 | uA | extracted blocks | tt |
 | idd_low | current from VDD in low mode, reference current included, from a transient | 8.096 | 8.096 | 8.096 | at most 14 | uA | extracted blocks | tt |
-| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 6.404 | 7.676 | 12.19 | at most 15 | % | model against extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 6.365 | 7.625 | 12.14 | at most 15 | % | model against extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | noise (stretch) | input-referred noise at 100 kHz, fast mode, estimated from .noise | 21.96 | 27.99 | 33.5 | at most 40 | nV/rtHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | thd (stretch) | 0.4 Vpp at 10 kHz centred at 0.35 V, fast mode, unity gain | -88.89 | -88.89 | -88.89 | at most -60 | dBc | extracted blocks | tt |
-| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 821.1 | 976.1 | 1138 | at most 2500 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.1278 | 0.1422 | 0.221 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1376 | 0.2428 | 0.4252 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 9.812 | 11.68 | 14.33 | at least 8 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_low_settle (project) | worst low-mode settling to 1 mV in the function bench, ten times the fast-mode limit since every current scales by ten | 821 | 976 | 1138 | at most 2500 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in fast mode, settled | 0.1258 | 0.1422 | 0.221 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1376 | 0.2431 | 0.4252 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 9.813 | 11.68 | 14.33 | at least 8 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.393 | 1.506 | 1.556 | at least 0.5 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 69.89 | 78.09 | 82.59 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 76.26 | 84.7 | 91.92 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 13.47 | 19.89 | 27.48 | at most 30 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 13.47 | 19.88 | 27.5 | at most 30 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, fast mode, two thermal voltages that keep its drain conductance low | 81.72 | 222.2 | 321.8 | at least 50 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, fast mode | 26.82 | 37.29 | 50.78 | at least 0 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 49.21 | 56.86 | 57.89 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 47.26 | 50.05 | 56.52 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 91.21 | 116.3 | 131.6 | at most 150 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 66.83 | 109.5 | 121.9 | at most 150 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 52.42 | 63.18 | 71.32 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 54.48 | 59.55 | 67.25 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 49.2 | 56.88 | 57.9 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09865 | 0.09865 | 0.1865 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.122 | 0.1576 | 0.2065 | at most 1 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 49.2 | 56.84 | 57.87 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 47.27 | 50.05 | 56.52 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 91.3 | 116.4 | 131.7 | at most 150 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 66.84 | 109.6 | 122 | at most 150 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 52.42 | 63.13 | 71.35 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 54.52 | 59.48 | 67.12 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 49.2 | 56.85 | 57.88 | at most 125 | ns | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09863 | 0.09863 | 0.1865 | at most 5 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.122 | 0.1576 | 0.2063 | at most 1 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_boost (project) | open-loop DC gain in boost, output at 0.35 V | 71.28 | 72.53 | 72.78 | at least 66 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_boost (project) | unity-gain frequency in boost at 0.35 V out, 2 pF load | 20.99 | 22.74 | 27.17 | at least 16 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 14.83 | 18.44 | 23.68 | at least 12 | MHz | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 61.49 | 68.2 | 77.94 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 61.48 | 68.2 | 77.94 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 68.43 | 71.49 | 79.2 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 60.93 | 67.19 | 73.27 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 60.92 | 67.19 | 73.27 | at least 55 | deg | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | idd_boost (project) | current from VDD in boost, reference current included, from a transient | 150 | 150 | 150 | at most 160 | uA | extracted blocks | tt |
 | boost_ratio (project) | boost to fast supply current, the reference's 1 uA left out: the series diode of two units must make twice the unit current over corners | 2.028 | 2.074 | 2.106 | 1.9 to 2.2 |  | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair_boost (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, boost | 57.99 | 201.8 | 303.7 | at least 50 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| headroom_boost (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, boost | 9.501 | 21.69 | 38.15 | at least 0 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| headroom_boost (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, boost | 9.502 | 21.69 | 38.15 | at least 0 | mV | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_fast (project) | fast mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 12.97 | 13.64 | 14.49 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_fast_0v1 (project) | fast mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.47 | 15.76 | 17.08 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_fast_0v6 (project) | fast mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.79 | 13.79 | 14.47 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_low (project) | low mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 16.97 | 18.17 | 19.52 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_low_0v1 (project) | low mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.7 | 19.08 | 20.59 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_low_0v6 (project) | low mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.08 | 18.12 | 19.45 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_boost (project) | boost, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.45 | 15.4 | 15.57 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_boost_0v1 (project) | boost, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 15.1 | 17.8 | 18.85 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_fast_0v6 (project) | fast mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.78 | 13.78 | 14.47 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low (project) | low mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 16.97 | 18.16 | 19.52 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low_0v1 (project) | low mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.69 | 19.07 | 20.59 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_low_0v6 (project) | low mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.08 | 18.11 | 19.44 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_boost (project) | boost, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.45 | 15.39 | 15.57 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_boost_0v1 (project) | boost, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 15.1 | 17.8 | 18.84 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_boost_0v6 (project) | boost, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.37 | 15.52 | 15.52 | at least 10 | dB | extracted blocks | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast_mismatch (project) | phase margin in fast mode at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 70.92 | not run at tt | 86.55 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_fast_0v6_mismatch (project) | phase margin in fast mode at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 69.48 | not run at tt | 84.04 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_boost_mismatch (project) | phase margin in boost at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 63.52 | not run at tt | 78.86 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_boost_0v6_mismatch (project) | phase margin in boost at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 61.42 | not run at tt | 74.49 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_fast_mismatch (project) | phase margin in fast mode at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 70.65 | not run at tt | 85.93 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_fast_0v6_mismatch (project) | phase margin in fast mode at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 69.25 | not run at tt | 83.29 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_mismatch (project) | phase margin in boost at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 63.45 | not run at tt | 78.8 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_0v6_mismatch (project) | phase margin in boost at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 61.41 | not run at tt | 73.83 | at least 55 | deg | extracted blocks | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
 
 Min and max are taken over every corner a row was run at, and typ is the value at tt. The corners are these.
 
@@ -188,17 +188,17 @@ for the record.
 
 | figure | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| wake_ns | en rising to out within 1 mV of its final value | 1432 | 1523 | 1793 | ns |
-| wake_peak_v | highest out while it wakes | 0.6613 | 0.6813 | 0.836 | V |
-| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 599.3 | 710.9 | 813.4 | ns |
-| recovery_fast_low_ns | fast to low, the same | 272.4 | 332.2 | 370.7 | ns |
-| recovery_fast_boost_ns | fast to boost, the same | 561.4 | 666.2 | 760.5 | ns |
-| recovery_boost_fast_ns | boost to fast, the same | 384.9 | 460.5 | 532.5 | ns |
-| recovery_low_boost_ns | low to boost, the same | 836.6 | 982.8 | 1117 | ns |
-| recovery_boost_low_ns | boost to low, the same | 280.4 | 340.9 | 379.8 | ns |
-| recovery_ns | the longest of the six, the wait before a step after any change | 836.6 | 982.8 | 1117 | ns |
-| glitch_mv | largest move of out at a change of speed | 43.08 | 44.64 | 48.82 | mV |
-| pd_jump_mv | largest move of the held out over every power-down | 13.47 | 19.89 | 27.48 | mV |
+| wake_ns | en rising to out within 1 mV of its final value | 1455 | 1555 | 1839 | ns |
+| wake_peak_v | highest out while it wakes | 0.6609 | 0.6809 | 0.8361 | V |
+| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 605.3 | 718.4 | 822.3 | ns |
+| recovery_fast_low_ns | fast to low, the same | 274.3 | 336.9 | 376.8 | ns |
+| recovery_fast_boost_ns | fast to boost, the same | 566.3 | 672.3 | 767.5 | ns |
+| recovery_boost_fast_ns | boost to fast, the same | 388.4 | 464.9 | 537.7 | ns |
+| recovery_low_boost_ns | low to boost, the same | 844.3 | 992.4 | 1128 | ns |
+| recovery_boost_low_ns | boost to low, the same | 284.6 | 347.2 | 387.5 | ns |
+| recovery_ns | the longest of the six, the wait before a step after any change | 844.3 | 992.4 | 1128 | ns |
+| glitch_mv | largest move of out at a change of speed | 43.7 | 45.72 | 50.5 | mV |
+| pd_jump_mv | largest move of the held out over every power-down | 13.47 | 19.88 | 27.5 | mV |
 | idd_off_ua | supply current powered down, the 1 uA reference included | 1.003 | 1.005 | 1.444 | uA |
 
 <!-- end table -->
@@ -237,15 +237,15 @@ holds the worse of the rising and falling errors to at most 15 %.
 
 | figure | condition | tt | ss_cold | ff_hot | ff_hot_1v62 | unit |
 |---|---|---|---|---|---|---|
-| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 106.6 | 118.1 | 89.72 | 91.83 | ns |
-| transistor_rise_ns | transistors, the same step in the same run | 104.2 | 117.2 | 81.54 | 83.93 | ns |
-| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 103.3 | 113 | 72.99 | 91.69 | ns |
-| transistor_fall_ns | transistors, the same step in the same run | 95.89 | 106.2 | 65.08 | 81.73 | ns |
-| settle_error_pct | worse of rise and fall against the transistors | 7.676 | 6.404 | 12.14 | 12.19 | % |
+| settle_rise_ns | model, 0.1 to 0.6 V, loop at 0.6 V | 106.6 | 118.1 | 89.72 | 91.84 | ns |
+| transistor_rise_ns | transistors, the same step in the same run | 104.3 | 117.2 | 81.56 | 83.96 | ns |
+| settle_fall_ns | model, 0.6 to 0.1 V, loop at 0.1 V | 103.3 | 113 | 72.99 | 91.7 | ns |
+| transistor_fall_ns | transistors, the same step in the same run | 95.94 | 106.2 | 65.09 | 81.77 | ns |
+| settle_error_pct | worse of rise and fall against the transistors | 7.625 | 6.365 | 12.12 | 12.14 | % |
 | ugb_0v35_mhz | model loop gain at 0.35 V | 14.1 | 16.39 | 12.97 | 12.82 | MHz |
 | pm_0v35_deg | model loop gain at 0.35 V | 79.05 | 85.33 | 71.31 | 71.7 | deg |
 | psrr_10k_db | model, at 10 kHz | 76.38 | 74.46 | 77.93 | 76.97 | dB |
-| psrr_1m_db | model, at 1 MHz | 36.22 | 34.43 | 37.58 | 36.62 | dB |
+| psrr_1m_db | model, at 1 MHz | 36.21 | 34.42 | 37.57 | 36.62 | dB |
 | offset_sigma_mv | model, from the kit's mismatch coefficients | 1.664 | 1.643 | 1.648 | 1.665 | mV |
 | offset_systematic_mv | follower at 0.35 V, no mismatch | 0.02081 | 0.1223 | -0.08188 | -0.07563 | mV |
 | noise_100k_nv | model, at 100 kHz | 26.99 | 23.08 | 29.9 | 30.42 | nV/rtHz |
@@ -284,8 +284,8 @@ builds all five from their Magic scripts and `make layout-plots` draws them.
 |---|---|---|
 | thabu_input | 1457 um2 | 251 fF |
 | thabu_output | 1592 um2 | 249 fF |
-| thabu_bias | 338 um2 | 45 fF |
-| thabu_miller | 792 um2 | 71 fF |
+| thabu_bias | 478 um2 | 60 fF |
+| thabu_miller | 792 um2 | 72 fF |
 | thabu_switch | 291 um2 | 86 fF |
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of
