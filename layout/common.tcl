@@ -76,6 +76,37 @@ proc via3 {x y} {
     via via3 metal3 metal4 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] 0.09
 }
 
+# minimum cuts, for strips too narrow for the pads above
+
+# via1 0.26 wide, overlap along y
+proc narrow_via1 {x y} {
+    foreach layer {metal1 metal2} {
+        rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    }
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via2, metal2 overlap along x or y
+proc narrow_via2 {x y {along x}} {
+    if {$along eq "x"} {
+        set dx 0.185
+        set dy 0.14
+    } else {
+        set dx 0.14
+        set dy 0.185
+    }
+    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# li to metal1
+proc li_via {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 # metal1 up to metal3 in one place
 proc via_stack {x y} {
     foreach {cut lower upper} {via1 metal1 metal2 via2 metal2 metal3} {

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# SMALL DEVICES AND CUTS
+# SMALL DEVICES
 # One-finger devices at L = 0.15 um have a gate pad at each end whose metal1 is under the
 # minimum area, so both pads grow by 0.09 um away from the channel.
 proc nmos {name x y w} {
@@ -14,41 +14,6 @@ proc pmos {name x y w} {
     rect metal1 [expr {$x + 0.40}] [expr {$y - 0.025}] [expr {$x + 0.69}] [expr {$y + 0.295}]
     rect metal1 [expr {$x + 0.40}] [expr {$y + $w + 0.705}] [expr {$x + 0.69}] [expr {$y + $w + 1.025}]
 }
-
-# via1 0.26 wide, overlap along y
-proc narrow_via1 {x y} {
-    foreach layer {metal1 metal2} {
-        rect $layer [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    }
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# via2, metal2 overlap along x or y
-proc narrow_via2 {x y {along x}} {
-    if {$along eq "x"} {
-        set dx 0.185
-        set dy 0.14
-    } else {
-        set dx 0.14
-        set dy 0.185
-    }
-    rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# li to metal1
-proc li_via {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc metal2_up {x y0 y1} { rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 }
-proc metal2_across {x0 x1 y} { rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] }
-proc metal1_across {x0 x1 y} { rect metal1 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}] }
-proc metal3_up {x y0 y1} { rect metal3 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] $y1 }
-proc metal3_across {x0 x1 y} { rect metal3 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
 
 begin_cell thabu_switch
 
@@ -94,7 +59,7 @@ set native_x 2.95
 set switch_x [expr {[column_x 8] + 1.3}]
 
 # vss rail, joined to the ring
-metal1_across 0 [expr {$switch_x - 0.6}] $rail_y
+hstrap metal1 0 [expr {$switch_x - 0.6}] $rail_y 0.26
 rect metal1 0 [expr {$rail_y - 0.2}] 0.41 [expr {$rail_y + 0.2}]
 
 # RZ SWITCHES
@@ -132,13 +97,13 @@ rz_switch XNZ3 $rz3_x left viasrc -25 viadrn +30
 # fast and boost from the pins
 set fast_y 0.725
 set fast_x [expr {[column_x 7] + 0.865}]
-metal1_across 0.55 [expr {$fast_x + 0.13}] $fast_y
+hstrap metal1 0.55 [expr {$fast_x + 0.13}] $fast_y 0.26
 foreach x [list $rz1_x $rz3_x] {
     rect metal1 [expr {$x - 0.42}] [expr {$fast_y - 0.13}] [expr {$x - 0.18}] [expr {$row_y + 0.28}]
 }
 set boost_x [expr {$rz2_x - 0.30}]
 narrow_via1 $boost_x [expr {$row_y + 0.22}]
-metal2_up $boost_x 0 [expr {$row_y + 0.38}]
+vstrap metal2 $boost_x 0 [expr {$row_y + 0.38}] 0.26
 pin boost metal2 [expr {$boost_x - 0.13}] 0 [expr {$boost_x + 0.13}] 0.3
 
 # strip bars: zmid and zgate low, tap and rmid high and to the left edge
@@ -150,12 +115,12 @@ set tap_y 2.87
 set rmid_y 3.3
 set tap_x [rz_strip $rz3_x 1]
 foreach k {1 3} { narrow_via1 [rz_strip $rz3_x $k] $tap_y }
-metal2_across [expr {$tap_x - 0.13}] [expr {[rz_strip $rz3_x 3] + 0.13}] $tap_y
+hstrap metal2 [expr {$tap_x - 0.13}] [expr {[rz_strip $rz3_x 3] + 0.13}] $tap_y 0.26
 narrow_via2 $tap_x $tap_y
-metal3_across 0.05 $tap_x $tap_y
-metal3_up 0.2 1.7 $tap_y
+hstrap metal3 0.05 $tap_x $tap_y 0.3
+vstrap metal3 0.2 1.7 $tap_y 0.3
 narrow_via2 0.2 1.7
-metal2_across 0 0.3 1.7
+hstrap metal2 0 0.3 1.7 0.26
 pin tap metal2 0 1.57 0.3 1.83
 
 # vss sheet and line, joined to the ring
@@ -166,16 +131,16 @@ rect metal2 [expr {$rz3_x - 0.3}] 2.42 [expr {[rz_strip $rz3_x 4] + 0.13}] 2.56
 foreach k {1 3} { narrow_via1 [rz_strip $rz2_x $k] $zgate_y }
 foreach k {0 2 4} { narrow_via1 [rz_strip $rz3_x $k] $zgate_y }
 set zgate_x [expr {$rz2_x + 2.3}]
-metal2_across [expr {[rz_strip $rz3_x 0] - 0.13}] $zgate_x $zgate_y
+hstrap metal2 [expr {[rz_strip $rz3_x 0] - 0.13}] $zgate_x $zgate_y 0.26
 
 foreach x [list $rz1_x $rz2_x] {
     foreach k {0 2 4} { narrow_via1 [rz_strip $x $k] $zmid_y }
 }
-metal2_across [expr {[rz_strip $rz1_x 0] - 0.13}] [expr {[rz_strip $rz2_x 4] + 0.13}] $zmid_y
+hstrap metal2 [expr {[rz_strip $rz1_x 0] - 0.13}] [expr {[rz_strip $rz2_x 4] + 0.13}] $zmid_y 0.26
 
 foreach k {1 3} { narrow_via1 [rz_strip $rz1_x $k] $rmid_y }
 set rmid_x [expr {$native_x + 1.335}]
-metal2_across 0 [expr {$rmid_x + 0.13}] $rmid_y
+hstrap metal2 0 [expr {$rmid_x + 0.13}] $rmid_y 0.26
 pin rmid metal2 0 [expr {$rmid_y - 0.13}] 0.3 [expr {$rmid_y + 0.13}]
 
 # CLAMPS AND NATIVE SWITCH
@@ -184,17 +149,17 @@ nmos XNFC $first_clamp_x $nmos_y1 1
 place XNR sky130_fd_pr__nfet_03v3_nvt $native_x $nmos_y2 w 2 l 0.9 nf 1
 
 narrow_via1 [expr {$mirror_clamp_x + 0.145}] 6.55
-metal2_across 0 [expr {$mirror_clamp_x + 0.275}] 6.55
+hstrap metal2 0 [expr {$mirror_clamp_x + 0.275}] 6.55 0.26
 pin mirror metal2 0 6.42 0.3 6.68
 
 set first_x [expr {$first_clamp_x + 0.585}]
 narrow_via1 $first_x 7.1
-metal2_across 0 [expr {$first_x + 0.13}] 7.1
+hstrap metal2 0 [expr {$first_x + 0.13}] 7.1 0.26
 pin first metal2 0 6.97 0.3 7.23
 rect metal1 [expr {$first_x - 0.115}] 6.6 [expr {$native_x + 0.26}] 7.0
 
 narrow_via1 $rmid_x 5.6
-metal2_up $rmid_x [expr {$rmid_y - 0.13}] 5.6
+vstrap metal2 $rmid_x [expr {$rmid_y - 0.13}] 5.6 0.26
 
 # XNR gate from XNZ1, in li
 set xnz1_pad_x [expr {$rz1_x + 0.385 + 3 * 0.48}]
@@ -231,13 +196,13 @@ proc to_rail {x y} {
     global rail_y
     narrow_via1 $x $y
     narrow_via1 $x $rail_y
-    metal2_up $x $rail_y $y
+    vstrap metal2 $x $rail_y $y 0.26
 }
 proc to_vdd {x y} {
     global vdd_y
     narrow_via1 $x $y
     narrow_via1 $x $vdd_y
-    metal2_up $x $y $vdd_y
+    vstrap metal2 $x $y $vdd_y 0.26
 }
 to_rail [expr {$mirror_clamp_x + 0.585}] 6.55
 to_rail [expr {$first_clamp_x + 0.145}] 6.55
@@ -255,7 +220,7 @@ proc drain {x} {
     global nmos_high pmos_low
     narrow_via1 $x $nmos_high
     narrow_via1 $x $pmos_low
-    metal2_up $x $nmos_high $pmos_low
+    vstrap metal2 $x $nmos_high $pmos_low 0.26
 }
 foreach k {1 2 3 7 8} { drain [strip1 $k] }
 drain [strip0 5]
@@ -271,18 +236,18 @@ foreach x [list $mirror_clamp_x $first_clamp_x] {
 }
 gate_tap 1 1
 strip_tap [strip1 2] 1
-metal1_across [expr {$mirror_clamp_x + 0.25}] [expr {[strip1 2] + 0.13}] $track(1)
+hstrap metal1 [expr {$mirror_clamp_x + 0.25}] [expr {[strip1 2] + 0.13}] $track(1) 0.26
 
 # enb
 gate_tap 3 1
 gate_tap 4 1
 strip_tap [strip0 5] 1
-metal1_across [expr {[gate_x 3] - 0.115}] [expr {[strip0 5] + 0.13}] $track(1)
+hstrap metal1 [expr {[gate_x 3] - 0.115}] [expr {[strip0 5] + 0.13}] $track(1) 0.26
 
 # fastb
 strip_tap [strip1 7] 1
 gate_tap 8 1
-metal1_across [expr {[strip1 7] - 0.13}] [expr {[gate_x 8] + 0.115}] $track(1)
+hstrap metal1 [expr {[strip1 7] - 0.13}] [expr {[gate_x 8] + 0.115}] $track(1) 0.26
 
 # en_out
 gate_tap 2 2
@@ -292,69 +257,69 @@ strip_tap [strip1 3] 2
 set en_x [expr {[column_x 6] - 0.2}]
 rect metal1 [expr {$en_x - 0.13}] [expr {$nmos_y1 - 0.04}] [expr {[column_x 6] + 0.51}] [expr {$nmos_y1 + 0.28}]
 narrow_via1 $en_x [expr {$nmos_y1 + 0.12}]
-metal2_up $en_x 0 [expr {$nmos_y1 + 0.28}]
+vstrap metal2 $en_x 0 [expr {$nmos_y1 + 0.28}] 0.26
 pin en metal2 [expr {$en_x - 0.13}] 0 [expr {$en_x + 0.13}] 0.3
 gate_tap 5 3
 gate_tap 6 3
-metal1_across [expr {[gate_x 5] - 0.115}] [expr {[gate_x 6] + 0.115}] $track(3)
+hstrap metal1 [expr {[gate_x 5] - 0.115}] [expr {[gate_x 6] + 0.115}] $track(3) 0.26
 
 # fast from its pin
 rect metal1 [expr {[column_x 7] + 0.22}] [expr {$nmos_y1 - 0.04}] [expr {$fast_x + 0.13}] [expr {$nmos_y1 + 0.28}]
 narrow_via1 $fast_x [expr {$nmos_y1 + 0.12}]
 narrow_via1 $fast_x $fast_y
-metal2_up $fast_x 0 [expr {$nmos_y1 + 0.28}]
+vstrap metal2 $fast_x 0 [expr {$nmos_y1 + 0.28}] 0.26
 pin fast metal2 [expr {$fast_x - 0.13}] 0 [expr {$fast_x + 0.13}] 0.3
 gate_tap 7 3
 set xpb_gate [gate_x 9]
 rect locali [expr {$xpb_gate - 0.165}] $track(3) [expr {$xpb_gate + 0.165}] [expr {$pmos_y + 0.265}]
 li_via $xpb_gate $track(3)
-metal1_across [expr {[gate_x 7] - 0.115}] [expr {$xpb_gate + 0.115}] $track(3)
+hstrap metal1 [expr {[gate_x 7] - 0.115}] [expr {$xpb_gate + 0.115}] $track(3) 0.26
 
 # XNE1F drains to vdd and XPE1F to vss, both through short local tracks.
 set lower_x1 [strip0 4]
 set lower_x2 [strip1 5]
 narrow_via1 $lower_x1 6.55
 narrow_via1 $lower_x2 6.55
-metal2_across [expr {$lower_x1 - 0.13}] [expr {$lower_x2 + 0.13}] 6.55
+hstrap metal2 [expr {$lower_x1 - 0.13}] [expr {$lower_x2 + 0.13}] 6.55 0.26
 rect metal1 [expr {$lower_x2 - 0.115}] 6.85 [expr {[strip0 6] + 0.115}] 7.09
 narrow_via1 [strip1 4] $nmos_high
-metal2_up [strip1 4] $nmos_high $track(4)
+vstrap metal2 [strip1 4] $nmos_high $track(4) 0.26
 strip_tap [strip1 4] 4
 narrow_via1 [strip0 4] $pmos_low
-metal2_up [strip0 4] $track(3) $pmos_low
+vstrap metal2 [strip0 4] $track(3) $pmos_low 0.26
 strip_tap [strip0 4] 3
 narrow_via1 [strip1 4] 12.1
 narrow_via1 [strip1 5] 12.1
-metal2_across [expr {[strip1 4] - 0.13}] [expr {[strip1 5] + 0.13}] 12.1
+hstrap metal2 [expr {[strip1 4] - 0.13}] [expr {[strip1 5] + 0.13}] 12.1 0.26
 rect metal1 [expr {[strip1 5] - 0.115}] 12.6 [expr {[strip0 6] + 0.115}] 12.84
 
 # local vss and vdd
 narrow_via1 [strip0 3] 6.6
-metal2_up [strip0 3] 6.6 $track(3)
+vstrap metal2 [strip0 3] 6.6 $track(3) 0.26
 strip_tap [strip0 3] 3
-metal1_across [expr {[strip0 3] - 0.13}] [expr {[strip0 4] + 0.13}] $track(3)
+hstrap metal1 [expr {[strip0 3] - 0.13}] [expr {[strip0 4] + 0.13}] $track(3) 0.26
 narrow_via1 [strip0 3] $pmos_low
-metal2_up [strip0 3] $track(4) $pmos_low
+vstrap metal2 [strip0 3] $track(4) $pmos_low 0.26
 strip_tap [strip0 3] 4
-metal1_across [expr {[strip0 3] - 0.13}] [expr {[strip1 4] + 0.13}] $track(4)
+hstrap metal1 [expr {[strip0 3] - 0.13}] [expr {[strip1 4] + 0.13}] $track(4) 0.26
 
 # BANK AND VBP
 # XNB and XPK share the fastb gate line; bank and vbp leave at the top.
 set vbp_xnb [strip0 8]
 set vbp_x [strip1 9]
 narrow_via1 $vbp_xnb $nmos_high
-metal2_up $vbp_xnb $nmos_high $track(4)
+vstrap metal2 $vbp_xnb $nmos_high $track(4) 0.26
 strip_tap $vbp_xnb 4
 narrow_via1 $vbp_x $pmos_low
-metal2_up $vbp_x $track(4) $pmos_low
+vstrap metal2 $vbp_x $track(4) $pmos_low 0.26
 strip_tap $vbp_x 4
-metal1_across [expr {$vbp_xnb - 0.13}] [expr {$vbp_x + 0.13}] $track(4)
+hstrap metal1 [expr {$vbp_xnb - 0.13}] [expr {$vbp_x + 0.13}] $track(4) 0.26
 narrow_via1 $vbp_x [pmos_high 1]
-metal2_up $vbp_x [pmos_high 1] $height
+vstrap metal2 $vbp_x [pmos_high 1] $height 0.26
 pin vbp metal2 [expr {$vbp_x - 0.13}] [expr {$height - 0.3}] [expr {$vbp_x + 0.13}] $height
 rect metal1 [expr {[strip1 8] - 0.115}] 11.6 [expr {[strip0 9] + 0.115}] 12.0
 narrow_via1 [strip1 8] [pmos_high 1]
-metal2_up [strip1 8] [pmos_high 1] $height
+vstrap metal2 [strip1 8] [pmos_high 1] $height 0.26
 pin bank metal2 [expr {[strip1 8] - 0.13}] [expr {$height - 0.3}] [expr {[strip1 8] + 0.13}] $height
 
 # OUTPUT SWITCH
@@ -369,7 +334,7 @@ rect metal1 [expr {$switch_x - 0.45}] [expr {$row_y + 0.05}] [expr {$switch_x - 
 set pad_x [expr {$switch_x + 0.865}]
 rect locali [expr {$pad_x - 0.165}] [expr {$switch_top + 0.03}] [expr {$pad_x + 0.165}] $track(2)
 li_via $pad_x $track(2)
-metal1_across [expr {[gate_x 2] - 0.115}] [expr {$pad_x + 0.115}] $track(2)
+hstrap metal1 [expr {[gate_x 2] - 0.115}] [expr {$pad_x + 0.115}] $track(2) 0.26
 
 # out to the bottom edge
 foreach k {0 2} {
@@ -407,7 +372,7 @@ to_vdd [expr {$short1_x + 0.765}] [pmos_high 4]
 rect metal1 [expr {$short2_x + 0.65}] 13.0 [expr {$short1_x + 0.44}] 13.25
 set stack_x [expr {$short1_x + 0.325}]
 narrow_via1 $stack_x [pmos_high 4]
-metal2_up $stack_x [pmos_high 4] $height
+vstrap metal2 $stack_x [pmos_high 4] $height 0.26
 pin stack metal2 [expr {$stack_x - 0.13}] [expr {$height - 0.3}] [expr {$stack_x + 0.13}] $height
 
 # XPS2 gate from XNR
@@ -419,17 +384,17 @@ foreach x [list $vbp_clamp_a $vbp_clamp_b] {
     rect locali [expr {$x + 0.38}] $track(5) [expr {$x + 0.71}] [expr {$pmos_y + 0.265}]
     li_via [expr {$x + 0.545}] $track(5)
 }
-metal1_across [expr {$vbp_clamp_a + 0.43}] [expr {[strip1 1] + 0.13}] $track(5)
+hstrap metal1 [expr {$vbp_clamp_a + 0.43}] [expr {[strip1 1] + 0.13}] $track(5) 0.26
 
 # vbp across the top
 set vbp_y 16.6
 set vbp_left [expr {$vbp_clamp_a + 0.765}]
 rect metal1 [expr {$vbp_left - 0.115}] 12.0 [expr {$vbp_clamp_b + 0.44}] 12.3
 narrow_via1 $vbp_left [pmos_high 5]
-metal2_up $vbp_left [pmos_high 5] $vbp_y
+vstrap metal2 $vbp_left [pmos_high 5] $vbp_y 0.26
 narrow_via2 $vbp_left $vbp_y y
 narrow_via2 $vbp_x $vbp_y y
-metal3_across [expr {$vbp_left - 0.15}] [expr {$vbp_x + 0.15}] $vbp_y
+hstrap metal3 [expr {$vbp_left - 0.15}] [expr {$vbp_x + 0.15}] $vbp_y 0.3
 
 # BOOST CAPACITORS
 # XCZ1 and XCZ2 as the two fingers of one device over the short columns; all three
@@ -448,17 +413,17 @@ set zmid_x [rz_strip $rz2_x 3]
 set zmid_top [expr {$cap_y + 0.18}]
 set zmid_end [expr {$cap_x + 1.0}]
 narrow_via2 $zmid_x $zmid_y
-metal3_up $zmid_x $zmid_y $zmid_top
-metal3_across [expr {$zmid_x - 0.15}] [expr {$zmid_end + 0.15}] $zmid_top
+vstrap metal3 $zmid_x $zmid_y $zmid_top 0.3
+hstrap metal3 [expr {$zmid_x - 0.15}] [expr {$zmid_end + 0.15}] $zmid_top 0.3
 narrow_via2 $zmid_end $zmid_top y
 narrow_via1 $zmid_end $zmid_top
 
 set zgate_run 13.5
 set zgate_end [expr {[column_x 7] + 0.645}]
 narrow_via2 $zgate_x $zgate_y
-metal3_up $zgate_x $zgate_y [expr {$zgate_run + 0.15}]
-metal3_across [expr {$zgate_x - 0.15}] [expr {$zgate_end + 0.15}] $zgate_run
-metal3_up $zgate_end [expr {$zgate_run - 0.15}] $zmid_top
+vstrap metal3 $zgate_x $zgate_y [expr {$zgate_run + 0.15}] 0.3
+hstrap metal3 [expr {$zgate_x - 0.15}] [expr {$zgate_end + 0.15}] $zgate_run 0.3
+vstrap metal3 $zgate_end [expr {$zgate_run - 0.15}] $zmid_top 0.3
 narrow_via2 $zgate_end $zmid_top y
 narrow_via1 $zgate_end $zmid_top
 
@@ -469,22 +434,22 @@ set boost_up [strip0 2]
 set boost_top [expr {$rmid_x + 0.415}]
 set boost_y 10.95
 set bar_y [expr {$row_y + 2.78}]
-metal2_up $boost_up $rail_y 11.75
+vstrap metal2 $boost_up $rail_y 11.75 0.26
 narrow_via1 $boost_up $bar_y
 narrow_via2 $boost_up $bar_y y
-metal3_up $boost_up $bar_y $boost_y
-metal3_across [expr {$boost_top - 0.15}] [expr {$boost_up + 0.15}] $boost_y
+vstrap metal3 $boost_up $bar_y $boost_y 0.3
+hstrap metal3 [expr {$boost_top - 0.15}] [expr {$boost_up + 0.15}] $boost_y 0.3
 narrow_via2 $boost_top $boost_y y
 narrow_via1 $boost_top $boost_y
 
 set wall_x [strip0 1]
-metal2_up $wall_x [expr {$rmid_y - 0.13}] $rail_y
-metal3_up $wall_x 3.0 10.4
+vstrap metal2 $wall_x [expr {$rmid_y - 0.13}] $rail_y 0.26
+vstrap metal3 $wall_x 3.0 10.4 0.3
 narrow_via2 $wall_x 5.0 y
 
 # A vss lid in metal3 over boost's crossing keeps it off the vbp line at the top.
 set lid_y [expr {$boost_y + 0.65}]
 narrow_via2 $boost_up $lid_y y
-metal3_across [expr {$boost_top - 0.45}] [expr {$boost_up + 0.45}] $lid_y
+hstrap metal3 [expr {$boost_top - 0.45}] [expr {$boost_up + 0.45}] $lid_y 0.3
 
 end_cell thabu_switch
