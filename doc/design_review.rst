@@ -431,9 +431,11 @@ that now covers it.
      - The floorplan with the Miller network and the switches under all three
        upper blocks comes to about 6770 um2, over its budget.
      - medium
-     - Planned under the input stage and the bias row. The macro is not drawn
-       in this release.
-     - Not covered yet: the macro's area figure comes with its layout.
+     - Drawn under the input stage and the bias row. With the blocks as drawn
+       (4610 um2 against 4102 um2 planned) the macro still comes out over its
+       budget.
+     - The macro's area figure of ``signoff run signoff/thabu_macro.toml``,
+       7202 um2 as drawn, over the budget (``doc/notes.rst``, Macro area).
    * - B4
      - The route budgets counted couplings that the signed-off output stage
        already had (9.25 fF stage to first, 16.2 fF stage to vbp).
@@ -441,7 +443,9 @@ that now covers it.
      - The budgets hold only what the top's routes add. With the cascode the
        output stage itself has no stage-to-vbp coupling left and 5.5 fF stage
        to first (extraction of ``signoff run signoff/thabu_output.toml``).
-     - Not covered yet: the top's routes are not drawn.
+     - ``make parasitics`` (``python -m thabu.routes``) on the macro's
+       extraction against the blocks': 0.45 fF added from stage or out to
+       first, none from stage or out to vbp.
    * - B5
      - From low to boost vbp moves about 160 mV through a series diode of lower
        gm, so its recovery is the longest, near 1 us.
@@ -698,7 +702,9 @@ tail and the load the SA and SB measured from the layout.
        routes.
      - low
      - Not changed. The resistor of the cascode gates takes 200 um2.
-     - The macro's area row when the top cell is drawn.
+     - The macro's area figure of ``signoff run signoff/thabu_macro.toml``:
+       7202 um2 with the top cell drawn, over the 6000 um2 budget, for the
+       reasons in ``doc/notes.rst`` (Macro area).
 
 Checked and found sound in that review: DRC (Magic's full rules, with the tap
 distances, and the kit's KLayout deck) and LVS of all three blocks; the MIM's

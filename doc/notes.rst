@@ -459,3 +459,36 @@ signoff runs showed it. Two dummies on vbp now follow the diode, and the right
 diffusion begins on a vdd dummy and ends on a dummy on bank. With the final
 distances the same hand runs give 68.2 to 70.6 uA, ugb_fast of 12.1 MHz or
 more and boost_ratio 2.05 to 2.14 (review finding L1).
+
+Wells of the bias row and the load array
+----------------------------------------
+
+The first placement left 0.8 um between the bias row's n-well and the output
+stage's, both on vdd, against a well spacing of 1.27 um (nwell.2a in Magic and
+KLayout). The macro now paints n-well across the gap over the bias row's well,
+so the two merge.
+
+Macro area
+----------
+
+The macro is 79.64 um by 89.9 um, 7202 um2 as ``signoff run
+signoff/thabu_macro.toml`` measures it with the implant past the ring, against
+the plan's 6000 um2. The blocks sum to 4610 um2 where the plan had 4102 um2.
+The output stage is 85.1 um tall with the cascode, which sets the macro's
+height. Beside it, the input stage (27.9 um wide) shares its column with either
+the Miller network (30.5 um tall) or the bias row (18.3 um), and the other,
+26.0 and 26.2 um wide, needs a second column. The leaf area alone is then at
+least 72.8 um wide, 6200 um2 before the rings and about 6980 um2 with 2.4 um of
+rings on each side. Turning the bias row by 90 degrees would narrow the second
+column to 18.3 um, but its units would then lie across the tail and load units
+they mirror. A bias row of half the width in two rows would leave the switches
+(15.8 um) as the widest block of that column, and the same sum then gives about
+6200 um2 with the rings. Neither was done, and the area stays over its budget.
+
+LEF pins inside the box
+-----------------------
+
+Magic's first ``lef write`` took the cell's bounding box, which includes the
+p-tap ring's implant and well 0.13 um past its metal, so every pin drawn on
+the ring's edge sat 0.13 um inside the LEF's SIZE. ``layout/lef.tcl`` now sets
+the FIXED_BBOX property to the metal of the outer ring before writing.

@@ -56,8 +56,8 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=len(BENCHES)) as pool:
         results = list(pool.map(run_bench, BENCHES))
 
-    header = ["Written by make crossings: signoff sim at each crossing, with all five blocks",
-              "extracted from build/layout, every row of each bench printed as signoff judged it.", ""]
+    header = ["Written by make crossings: signoff sim at each crossing, on the macro extracted",
+              "from build/layout, every row of each bench printed as signoff judged it.", ""]
     body = [line for lines, _ in results for line in lines + [""]]
     target.write_text("\n".join(header + body))
     print(f"wrote {target}")

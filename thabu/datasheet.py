@@ -9,14 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
+from thabu.lef import LefError, read_lef
+
 CONFIG = Path("signoff/thabu.toml")
 DATASHEET = Path("doc/datasheet.md")
 README = Path("README.md")
+LEF = Path("lef/thabu.lef")
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 END_MARKER = "<!-- end table -->"
 NOT_RUN = "not run"
 NOT_AT_TYPICAL = "not run at tt"
+EDGE_TOLERANCE = 0.0005     # um, half the 1 nm step of Magic's LEF coordinates
+EDGES = ("left", "bottom", "right", "top")
 
 
 class DatasheetError(Exception):
@@ -52,6 +57,7 @@ class Spec:
 
 @dataclass
 class Config:
+    name: str = ""
     corners: list = field(default_factory=list)
     specs: list = field(default_factory=list)
     cells: list = field(default_factory=list)
@@ -95,7 +101,7 @@ def load_config(path, root=Path(".")):
     top = _read_toml(path)
     includes = top.get("include", [])
     includes = [includes] if isinstance(includes, str) else includes
-    config = Config()
+    config = Config(top.get("name", Path(path).stem))
     sources = [(_read_toml(Path(root) / name), False) for name in includes] + [(top, True)]
     for data, own in sources:
         for entry in data.get("corner", []):
@@ -159,7 +165,10 @@ def source_of(spec, config, values):
     if values and all(value.netlist == "layout" for value in values):
         extracted = "extracted"
     # In a configuration of kind models signoff writes "schematic" while any block is simulated
-    # from its schematic and "configured" once none is; the layout keys tell which blocks were drawn.
+    # from its schematic and "configured" once none is; the layout keys tell which blocks were drawn,
+    # and a layout of the configuration's own top cell holds every block and route.
+    elif config.name in config.drawn:
+        extracted = "extracted macro"
     elif config.cells and set(config.cells) <= set(config.drawn):
         extracted = "extracted blocks"
     elif config.drawn:
@@ -391,6 +400,125 @@ def model_table(found, corner_names):
     return _table(["figure", "condition", *corner_names, "unit"], lines)
 
 
+# INTEGRATION
+
+def microns(value):
+    """A length in um to the LEF's grid, trailing zeros dropped."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return "0" if text in ("", "-0") else text
+
+
+def spoken_list(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def section_pins(text, path):
+    """The pin names of the Pins table of a datasheet, in its order."""
+    section = re.search(r"^## Pins[ \t]*$(.*?)(?=^## |\Z)", text, re.M | re.S)
+    if not section:
+        raise DatasheetError(f"{path}: no '## Pins' section")
+    cells = [line.strip().strip("|").split("|")[0].strip()
+             for line in section.group(1).splitlines() if line.strip().startswith("|")]
+    names = [cell for cell in cells[1:] if not re.fullmatch(r":?-+:?", cell)]
+    if not names:
+        raise DatasheetError(f"{path}: the Pins section has no table of pins")
+    return names
+
+
+def edge_contact(rect, box):
+    """(edge, start, end) of the longest stretch of the box's edges that rect reaches, measured from the
+    box's lower-left corner along x for bottom and top and along y for left and right; None if it reaches none."""
+    left, bottom, right, top = box
+    reaches = {"left": rect.x0 <= left + EDGE_TOLERANCE, "bottom": rect.y0 <= bottom + EDGE_TOLERANCE,
+               "right": rect.x1 >= right - EDGE_TOLERANCE, "top": rect.y1 >= top - EDGE_TOLERANCE}
+    contacts = []
+    for edge in EDGES:
+        if not reaches[edge]:
+            continue
+        if edge in ("left", "right"):
+            start, end = max(rect.y0, bottom) - bottom, min(rect.y1, top) - bottom
+        else:
+            start, end = max(rect.x0, left) - left, min(rect.x1, right) - left
+        if end > start:
+            contacts.append((end - start, edge, start, end))
+    if not contacts:
+        return None
+    return max(contacts, key=lambda contact: contact[0])[1:]
+
+
+def layer_rank(layer):
+    """0 for li1, N for metN."""
+    digits = re.sub(r"\D", "", layer)
+    return int(digits) if layer != "li1" and digits else 0
+
+
+def pin_rows(macro, pin, path):
+    """Table lines of one pin: a line for each routing shape that reaches an edge, else one for the shape inside."""
+    for keyword, value, command in (("DIRECTION", pin.direction, "port class"), ("USE", pin.use, "port use")):
+        if value is None:
+            raise DatasheetError(f"{path}: pin {pin.name} has no {keyword}; set it with Magic's {command} "
+                                 f"before lef write")
+    shapes = [rect for rect in pin.rects if rect.routing]
+    if not shapes:
+        raise DatasheetError(f"{path}: pin {pin.name} has no PORT rectangle on li1 or a metal")
+    kind = f"{pin.direction.lower()} / {pin.use.lower()}"
+    left, bottom, _, _ = macro.box
+
+    on_edges = []
+    for rect in shapes:
+        contact = edge_contact(rect, macro.box)
+        if contact:
+            edge, start, end = contact
+            on_edges.append((pin.name, kind, rect.layer, edge, microns((start + end) / 2), microns(end - start)))
+    if on_edges:
+        return list(dict.fromkeys(on_edges))
+
+    # Without -hide a pin carries every shape of its net, so only the largest on its highest layer is shown.
+    rect = max(shapes, key=lambda shape: (layer_rank(shape.layer), (shape.x1 - shape.x0) * (shape.y1 - shape.y0)))
+    x, y = (rect.x0 + rect.x1) / 2 - left, (rect.y0 + rect.y1) / 2 - bottom
+    return [(pin.name, kind, rect.layer, "inside", f"x {microns(x)}, y {microns(y)}",
+             f"{microns(rect.x1 - rect.x0)} x {microns(rect.y1 - rect.y0)}")]
+
+
+def integration_text(macro, names, path):
+    """The generated part of the Integration section: size, pin table and the layers of OBS."""
+    drawn = [pin.name for pin in macro.pins]
+    absent = [name for name in names if name not in drawn]
+    extra = [name for name in drawn if name not in names]
+    if absent or extra:
+        parts = ([f"no PIN for {', '.join(absent)}"] if absent else []) + \
+                ([f"PIN {', '.join(extra)} not in the Pins table"] if extra else [])
+        raise DatasheetError(f"{path}: the pins differ from the datasheet's Pins table: {'; '.join(parts)}")
+    metals = list(dict.fromkeys(rect.layer for rect in macro.obstructions if rect.routing))
+    if not metals:
+        raise DatasheetError(f"{path}: no OBS on li1 or a metal, so nothing keeps other routes off the macro")
+
+    kind = f" (CLASS {macro.macro_class})" if macro.macro_class else ""
+    size = (f"The macro {macro.name}{kind} is {microns(macro.width)} x {microns(macro.height)} um, "
+            f"{number(macro.area)} um2.")
+    rule = ("Positions run from the lower-left corner of the macro, along x on the bottom and top edges "
+            "and along y on the left and right edges, to the middle of the pin where it meets the edge; "
+            "width is its length along the edge. A pin that reaches no edge gives the x, y of the middle "
+            "and the size of its largest shape on its highest layer.")
+    lines = [line for name in names for line in pin_rows(macro, macro.pin(name), path)]
+    table = _table(["pin", "direction / use", "metal", "edge", "position (um)", "width (um)"], lines)
+    blocked = f"The abstract's obstructions (OBS) are on {spoken_list(metals)}."
+    return f"{size}\n\n{rule}\n\n{table}\n\n{blocked}"
+
+
+def build_integration(lef_path, datasheet_path):
+    """The Integration block from a LEF, its pins checked against the Pins table of the datasheet."""
+    try:
+        macro = read_lef(lef_path)
+    except LefError as exc:
+        raise DatasheetError(str(exc)) from None
+    try:
+        text = Path(datasheet_path).read_text(encoding="utf-8")
+    except OSError as exc:
+        raise DatasheetError(f"cannot read {datasheet_path}: {exc.strerror or exc}") from None
+    return integration_text(macro, section_pins(text, datasheet_path), lef_path)
+
+
 # DOCUMENTS
 
 def marker(name, values_path):
@@ -410,15 +538,16 @@ def replace_block(text, name, body, values_path, path="document"):
 
 
 def update(blocks, values_path):
-    """Replace each (path, table name, body) block; nothing is written unless every document has its markers."""
+    """Replace each (path, table name, body[, source]) block; nothing is written unless every document has
+    its markers. A block without a source of its own names values_path in its marker."""
     texts = {}
-    for path, name, body in blocks:
+    for path, name, body, *source in blocks:
         if path not in texts:
             try:
                 texts[path] = Path(path).read_text(encoding="utf-8")
             except OSError as exc:
                 raise DatasheetError(f"cannot read {path}: {exc.strerror or exc}") from None
-        texts[path] = replace_block(texts[path], name, body, values_path, path)
+        texts[path] = replace_block(texts[path], name, body, source[0] if source else values_path, path)
     for path, text in texts.items():
         Path(path).write_text(text, encoding="utf-8")
 
@@ -443,24 +572,29 @@ def build_logged(values_path, config_path=CONFIG, root=Path(".")):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thabu.datasheet",
-                                     description="Write the datasheet's and the README's tables from signoff values.")
+                                     description="Write the datasheet's and the README's tables from signoff values "
+                                                 "and the macro's LEF.")
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--root", default=".", help="folder that the configuration's include paths start from")
     parser.add_argument("--datasheet", default=str(DATASHEET))
     parser.add_argument("--readme", default=str(README))
+    parser.add_argument("--lef", default=str(LEF), help="the macro's abstract, for the Integration section")
     parser.add_argument("--allow-missing", action="store_true", help="exit 0 although some rows have no value")
     arguments = parser.parse_args(argv)
 
     try:
         rows, electrical, results = build(arguments.values, arguments.config, Path(arguments.root))
         timing, model = build_logged(arguments.values, arguments.config, Path(arguments.root))
+        integration = build_integration(arguments.lef, arguments.datasheet)
         update([(arguments.datasheet, "electrical", electrical), (arguments.datasheet, "timing", timing),
-                (arguments.datasheet, "model", model), (arguments.readme, "results", results)], arguments.values)
+                (arguments.datasheet, "model", model), (arguments.readme, "results", results),
+                (arguments.datasheet, "integration", integration, arguments.lef)], arguments.values)
     except DatasheetError as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 2
-    print(f"wrote the electrical table into {arguments.datasheet} and the results table into {arguments.readme}")
+    print(f"wrote the electrical table into {arguments.datasheet} and the results table into {arguments.readme}; "
+          f"the integration block from {arguments.lef}")
 
     missing = [row.spec.name for row in rows if row.missing]
     if missing:

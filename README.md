@@ -66,8 +66,8 @@ without a tail.
 | thabu_miller | `cells/thabu_miller.spice` | first stage rmid tap vss |
 | thabu_switch | `cells/thabu_switch.spice` | vdd vss en fast boost vbp bank stack first mirror rmid tap stage out |
 
-The top level `cells/thabu.spice` joins the blocks and carries estimated loads
-for the routes between them. Each leaf is hand-written SPICE on the kit's
+The top level `cells/thabu.spice` joins the blocks, and the drawn macro holds
+the routes between them. Each leaf is hand-written SPICE on the kit's
 devices, with the reason for each size beside it. The sizes follow
 `python -m thabu.size`, which applies the two-stage Miller procedure to gm/ID
 tables that `make gmid` builds from the kit.
@@ -78,7 +78,7 @@ Every block is drawn. Each has a short Magic script in `layout/` that places
 the kit's devices with the generators of the kit's Magic technology and draws
 its own wires, on the drawing procedures of `layout/common.tcl` (rectangles,
 vias, straps, tap rings, pins). `make layout` writes `build/layout/CELL.gds`
-for all five.
+for all five, then the macro `build/layout/thabu.gds` and its LEF abstract.
 
 | block | contents | area | wiring |
 |---|---|---|---|
@@ -112,10 +112,49 @@ simulated Cc is about 4 % above the drawn one (`doc/design_review.rst`). The
 bottom plate has 13.8 fF to the substrate on stage. vbp has 17.3 fF in the bias
 block (9.0 fF of it to vdd) and 6.9 fF in the switch, with 0.007 fF from boost.
 
-In `cells/thabu.spice` the loads on vbp, vbc, first, mirror, stage, out, rmid
-and tap (10, 5, 10, 5, 10, 30, 5 and 5 fF, at about 0.1 fF/um) stand only for
-the routes between blocks, which stay undrawn until the top cell is drawn; the
-wiring inside every block comes from its extraction.
+The macro `thabu` is drawn by `layout/thabu.tcl` from the five built blocks.
+The input stage sits top left over the Miller network, the bias row top middle
+between the tail and the load array, the switches under the bias row beside the
+Miller network, and the output stage takes the full height on the right. A
+p-tap ring on vss runs round the outside with a metal1 vdd ring inside it, and
+the leaves' own rings join them. The routes are drawn by hand:
+
+- first is one metal3 lane from the pair's drain through the gap under the
+  input stage to the Miller network's resistor and the Rz switch, then down
+  under the switches, clear of the Miller plate, and along the bottom to the
+  driver's gate. No stage or out route runs beside it; out and the logic pins
+  cross it once each on metal2.
+- inp and inn come in from the left edge side by side on metal2, 1 um apart,
+  each drawn from the edge to the same point over the pair.
+- vbp leaves the bias row's top strip on metal3 for the tail and the load
+  array, and enters the row from below for the switches.
+- stage joins the Miller plate, the output switch and the stage bus between the
+  driver and the cascode, on metal4 under the switches.
+- out leaves the switches at the bottom edge on metal2 1.22 um wide.
+
+| item | macro | budget |
+|---|---|---|
+| size (LEF) | 79.64 x 89.9 um | |
+| area (`thabu.area_um2`) | 7202 um2 | 6000 um2 |
+| added to first by the routes | 11.2 fF | at most 15 fF |
+| added from stage or out to first | 0.45 fF | at most 2 fF |
+| added from stage or out to vbp | 0.00 fF | at most 4 fF |
+| added on vbp | 5.4 fF | at most 100 fF |
+
+The area is `signoff run signoff/thabu_macro.toml`'s figure, over the GDS's
+bounding box with the implant past the ring. The capacitances are printed by
+`make parasitics`, which compares the macro's extraction with the sum of the
+five blocks' own (`python -m thabu.routes`). The macro is over its area budget:
+with these blocks, the input stage shares its column with either the Miller
+network or the bias row, and the other, each about 26 um wide, needs a column
+of its own beside the 85 um output stage (`doc/notes.rst`).
+
+`make layout` also writes the LEF abstract `build/lef/thabu.lef` with
+`layout/lef.tcl` (Magic's `lef write -hide`, with the ring's metal as the
+box), and `make lef` copies it to the committed view `lef/thabu.lef`, which
+`signoff run signoff/thabu_macro.toml` holds to the one just built.
+
+![Macro](doc/layout_thabu.png)
 
 ![Input stage](doc/layout_thabu_input.png) ![Output stage](doc/layout_thabu_output.png)
 
@@ -127,12 +166,12 @@ wiring inside every block comes from its extraction.
 
 ## Results
 
-The figures come from `signoff run signoff/thabu.toml`, which simulates all
-five blocks from their extracted layouts (capacitance only), joined by the route
-loads of `cells/thabu.spice`, at tt (1.8 V, 27 C), ss_cold, ff_hot and
+The figures come from `signoff run signoff/thabu.toml`, which simulates the
+drawn macro from its extraction (capacitance only), the five blocks and the
+routes between them, at tt (1.8 V, 27 C), ss_cold, ff_hot and
 ff_hot_1v62 (ff, 1.62 V, 85 C, where the pair has the least headroom). signoff
 labels every row "configured" in a configuration of this kind; the run folder's
-`cells.spice` holds each block as extracted by Magic. Every row is met at all
+`cells.spice` holds the macro as extracted by Magic. Every row is met at all
 four corners. The table is
 generated by `make datasheet` from that run, and the datasheet
 ([doc/datasheet.md](doc/datasheet.md)) gives min, typ and max for each row,
@@ -142,66 +181,66 @@ the timing figures and the model's figures at every corner.
 
 | row | limit | tt | worst | source |
 |---|---|---|---|---|
-| function_tt | at most 250 ns | 104.2 ns | 104.2 ns (tt) | extracted blocks |
-| function | at most 250 ns | 104.2 ns | 117.2 ns (ss_cold) | extracted blocks |
-| settle_rise | at most 250 ns | 104.3 ns | 117.2 ns (ss_cold) | extracted blocks |
-| settle_fall | at most 250 ns | 95.94 ns | 106.2 ns (ss_cold) | extracted blocks |
-| gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted blocks |
-| gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted blocks |
-| ugb_fast | at least 8 MHz | 13.9 MHz | 12.64 MHz (ff_hot_1v62) | extracted blocks |
-| ugb_low | at least 0.5 MHz | 1.62 MHz | 1.546 MHz (ff_hot_1v62) | extracted blocks |
-| pm_fast | at least 55 deg | 78.81 deg | 70.93 deg (ff_hot) | extracted blocks |
-| pm_low | at least 55 deg | 84.84 deg | 76.51 deg (ff_hot_1v62) | extracted blocks |
-| psrr_10k | at least 55 dB | 76.33 dB | 74.4 dB (ss_cold) | extracted blocks |
-| psrr_1m | at least 15 dB | 36.18 dB | 34.4 dB (ss_cold) | extracted blocks |
-| offset_sigma | at most 3 mV | 1.418 mV | 1.418 mV (tt, sigma of 30 samples) | extracted blocks |
-| idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted blocks |
-| idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted blocks |
-| model_settle | at most 15 % | 7.625 % | 12.14 % (ff_hot_1v62) | model against extracted blocks |
-| noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted blocks |
-| thd (stretch) | at most -60 dBc | -88.89 dBc | -88.89 dBc (tt) | extracted blocks |
-| function_low_settle (project) | at most 2500 ns | 976 ns | 1138 ns (ss_cold) | extracted blocks |
-| function_track (project) | at most 5 mV | 0.1422 mV | 0.221 mV (ss_cold) | extracted blocks |
-| function_low_track (project) | at most 5 mV | 0.2431 mV | 0.4252 mV (ss_cold) | extracted blocks |
-| ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.813 MHz (ff_hot_1v62) | extracted blocks |
-| ugb_low_0v1 (project) | at least 0.5 MHz | 1.506 MHz | 1.393 MHz (ff_hot_1v62) | extracted blocks |
-| pm_fast_0v6 (project) | at least 55 deg | 78.09 deg | 69.89 deg (ff_hot_1v62) | extracted blocks |
-| pm_low_0v6 (project) | at least 55 deg | 84.7 deg | 76.26 deg (ff_hot_1v62) | extracted blocks |
-| pd_jump (project) | at most 30 mV | 19.88 mV | 27.5 mV (ff_hot) | extracted blocks |
-| headroom_pair (project) | at least 50 mV | 222.2 mV | 81.72 mV (ff_hot_1v62) | extracted blocks |
-| headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted blocks |
-| settle_boost_rise (project) | at most 125 ns | 56.84 ns | 57.87 ns (ff_hot_1v62) | extracted blocks |
-| settle_boost_fall (project) | at most 125 ns | 50.05 ns | 56.52 ns (ff_hot) | extracted blocks |
-| settle_fine_rise (project) | at most 150 ns | 116.4 ns | 131.7 ns (ss_cold) | extracted blocks |
-| settle_fine_fall (project) | at most 150 ns | 109.6 ns | 122 ns (ss_cold) | extracted blocks |
-| settle_boost_fine_rise (project) | at most 125 ns | 63.13 ns | 71.35 ns (ff_hot) | extracted blocks |
-| settle_boost_fine_fall (project) | at most 125 ns | 59.48 ns | 67.12 ns (ff_hot_1v62) | extracted blocks |
-| function_boost_settle (project) | at most 125 ns | 56.85 ns | 57.88 ns (ff_hot_1v62) | extracted blocks |
-| function_boost_track (project) | at most 5 mV | 0.09863 mV | 0.1865 mV (ff_hot) | extracted blocks |
-| function_boost_ignored (project) | at most 1 mV | 0.1576 mV | 0.2063 mV (ff_hot) | extracted blocks |
-| gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted blocks |
-| ugb_boost (project) | at least 16 MHz | 22.74 MHz | 20.99 MHz (ff_hot_1v62) | extracted blocks |
-| ugb_boost_0v1 (project) | at least 12 MHz | 18.44 MHz | 14.83 MHz (ff_hot_1v62) | extracted blocks |
-| pm_boost (project) | at least 55 deg | 68.2 deg | 61.48 deg (ff_hot) | extracted blocks |
-| pm_boost_0v1 (project) | at least 55 deg | 71.49 deg | 68.43 deg (ff_hot) | extracted blocks |
-| pm_boost_0v6 (project) | at least 55 deg | 67.19 deg | 60.92 deg (ff_hot) | extracted blocks |
-| idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted blocks |
-| boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted blocks |
-| headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.99 mV (ff_hot_1v62) | extracted blocks |
-| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.502 mV (ff_hot) | extracted blocks |
-| gain_margin_fast (project) | at least 10 dB | 13.64 dB | 12.97 dB (ss_cold) | extracted blocks |
-| gain_margin_fast_0v1 (project) | at least 10 dB | 15.76 dB | 14.47 dB (ss_cold) | extracted blocks |
-| gain_margin_fast_0v6 (project) | at least 10 dB | 13.78 dB | 13.78 dB (tt) | extracted blocks |
-| gain_margin_low (project) | at least 10 dB | 18.16 dB | 16.97 dB (ss_cold) | extracted blocks |
-| gain_margin_low_0v1 (project) | at least 10 dB | 19.07 dB | 17.69 dB (ss_cold) | extracted blocks |
-| gain_margin_low_0v6 (project) | at least 10 dB | 18.11 dB | 17.08 dB (ss_cold) | extracted blocks |
-| gain_margin_boost (project) | at least 10 dB | 15.39 dB | 13.45 dB (ss_cold) | extracted blocks |
-| gain_margin_boost_0v1 (project) | at least 10 dB | 17.8 dB | 15.1 dB (ss_cold) | extracted blocks |
-| gain_margin_boost_0v6 (project) | at least 10 dB | 15.52 dB | 14.37 dB (ff_hot_1v62) | extracted blocks |
-| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.65 deg (ff_hot_1v62 sample 18) | extracted blocks |
-| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 69.25 deg (ff_hot_1v62 sample 18) | extracted blocks |
-| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.45 deg (ff_hot_1v62 sample 1) | extracted blocks |
-| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.41 deg (ff_hot_1v62 sample 3) | extracted blocks |
+| function_tt | at most 250 ns | 104.4 ns | 104.4 ns (tt) | extracted macro |
+| function | at most 250 ns | 104.4 ns | 117.3 ns (ss_cold) | extracted macro |
+| settle_rise | at most 250 ns | 104.4 ns | 117.3 ns (ss_cold) | extracted macro |
+| settle_fall | at most 250 ns | 95.88 ns | 106.1 ns (ss_cold) | extracted macro |
+| gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted macro |
+| gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted macro |
+| ugb_fast | at least 8 MHz | 13.89 MHz | 12.63 MHz (ff_hot_1v62) | extracted macro |
+| ugb_low | at least 0.5 MHz | 1.619 MHz | 1.545 MHz (ff_hot_1v62) | extracted macro |
+| pm_fast | at least 55 deg | 78.93 deg | 71.07 deg (ff_hot) | extracted macro |
+| pm_low | at least 55 deg | 84.92 deg | 76.63 deg (ff_hot_1v62) | extracted macro |
+| psrr_10k | at least 55 dB | 76.35 dB | 74.41 dB (ss_cold) | extracted macro |
+| psrr_1m | at least 15 dB | 36.18 dB | 34.4 dB (ss_cold) | extracted macro |
+| offset_sigma | at most 3 mV | 1.657 mV | 1.657 mV (tt, sigma of 30 samples) | extracted macro |
+| idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted macro |
+| idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted macro |
+| model_settle | at most 15 % | 7.636 % | 12.65 % (ff_hot) | model against extracted macro |
+| noise (stretch) | at most 40 nV/rtHz | 27.99 nV/rtHz | 33.5 nV/rtHz (ff_hot_1v62) | extracted macro |
+| thd (stretch) | at most -60 dBc | -88.89 dBc | -88.89 dBc (tt) | extracted macro |
+| function_low_settle (project) | at most 2500 ns | 976.8 ns | 1138 ns (ss_cold) | extracted macro |
+| function_track (project) | at most 5 mV | 0.1422 mV | 0.221 mV (ss_cold) | extracted macro |
+| function_low_track (project) | at most 5 mV | 0.2428 mV | 0.4252 mV (ss_cold) | extracted macro |
+| ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.811 MHz (ff_hot_1v62) | extracted macro |
+| ugb_low_0v1 (project) | at least 0.5 MHz | 1.505 MHz | 1.393 MHz (ff_hot_1v62) | extracted macro |
+| pm_fast_0v6 (project) | at least 55 deg | 78.21 deg | 70.03 deg (ff_hot_1v62) | extracted macro |
+| pm_low_0v6 (project) | at least 55 deg | 84.78 deg | 76.38 deg (ff_hot_1v62) | extracted macro |
+| pd_jump (project) | at most 30 mV | 20.2 mV | 27.92 mV (ff_hot) | extracted macro |
+| headroom_pair (project) | at least 50 mV | 222.2 mV | 81.72 mV (ff_hot_1v62) | extracted macro |
+| headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted macro |
+| settle_boost_rise (project) | at most 125 ns | 56.97 ns | 58.01 ns (ff_hot_1v62) | extracted macro |
+| settle_boost_fall (project) | at most 125 ns | 50.21 ns | 56.58 ns (ff_hot) | extracted macro |
+| settle_fine_rise (project) | at most 150 ns | 116.5 ns | 131.7 ns (ss_cold) | extracted macro |
+| settle_fine_fall (project) | at most 150 ns | 109.5 ns | 121.9 ns (ss_cold) | extracted macro |
+| settle_boost_fine_rise (project) | at most 125 ns | 63.37 ns | 71.26 ns (ff_hot) | extracted macro |
+| settle_boost_fine_fall (project) | at most 125 ns | 59.68 ns | 67.33 ns (ff_hot_1v62) | extracted macro |
+| function_boost_settle (project) | at most 125 ns | 56.98 ns | 58.03 ns (ff_hot_1v62) | extracted macro |
+| function_boost_track (project) | at most 5 mV | 0.09863 mV | 0.1865 mV (ff_hot) | extracted macro |
+| function_boost_ignored (project) | at most 1 mV | 0.3068 mV | 0.364 mV (ff_hot) | extracted macro |
+| gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted macro |
+| ugb_boost (project) | at least 16 MHz | 22.72 MHz | 20.97 MHz (ff_hot_1v62) | extracted macro |
+| ugb_boost_0v1 (project) | at least 12 MHz | 18.43 MHz | 14.83 MHz (ff_hot_1v62) | extracted macro |
+| pm_boost (project) | at least 55 deg | 68.3 deg | 61.6 deg (ff_hot) | extracted macro |
+| pm_boost_0v1 (project) | at least 55 deg | 71.53 deg | 68.47 deg (ff_hot) | extracted macro |
+| pm_boost_0v6 (project) | at least 55 deg | 67.29 deg | 61.05 deg (ff_hot) | extracted macro |
+| idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted macro |
+| boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted macro |
+| headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.99 mV (ff_hot_1v62) | extracted macro |
+| headroom_boost (project) | at least 0 mV | 21.69 mV | 9.502 mV (ff_hot) | extracted macro |
+| gain_margin_fast (project) | at least 10 dB | 13.63 dB | 12.96 dB (ss_cold) | extracted macro |
+| gain_margin_fast_0v1 (project) | at least 10 dB | 15.75 dB | 14.46 dB (ss_cold) | extracted macro |
+| gain_margin_fast_0v6 (project) | at least 10 dB | 13.77 dB | 13.77 dB (tt) | extracted macro |
+| gain_margin_low (project) | at least 10 dB | 18.13 dB | 16.94 dB (ss_cold) | extracted macro |
+| gain_margin_low_0v1 (project) | at least 10 dB | 19.04 dB | 17.66 dB (ss_cold) | extracted macro |
+| gain_margin_low_0v6 (project) | at least 10 dB | 18.08 dB | 17.05 dB (ss_cold) | extracted macro |
+| gain_margin_boost (project) | at least 10 dB | 15.4 dB | 13.44 dB (ss_cold) | extracted macro |
+| gain_margin_boost_0v1 (project) | at least 10 dB | 17.81 dB | 15.1 dB (ss_cold) | extracted macro |
+| gain_margin_boost_0v6 (project) | at least 10 dB | 15.52 dB | 14.38 dB (ff_hot_1v62) | extracted macro |
+| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.35 deg (ff_hot_1v62 sample 3) | extracted macro |
+| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 68.97 deg (ff_hot_1v62 sample 3) | extracted macro |
+| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.31 deg (ff_hot_1v62 sample 17) | extracted macro |
+| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.2 deg (ff_hot_1v62 sample 17) | extracted macro |
 
 <!-- end table -->
 
@@ -238,17 +277,20 @@ each with a real load:
 | `signoff/thabu_switch.toml` | switch_lead, the output switch opening ahead of the first clamp | 268 ps | 541 ps | 188 ps | at least 0 ps |
 
 All five end SIGNOFF PASS with zero DRC errors in Magic and KLayout and an LVS
-match.
+match. `signoff run signoff/thabu_macro.toml` judges the drawn macro as a whole
+in the same way, with its LEF, and holds fast settling to 0.25 mV on the
+macro's extraction alone (116.5 ns at tt, 131.7 ns at ss_cold, 91.8 ns at
+ff_hot, at most 150 ns).
 
 `make crossings` runs the short benches at seven more crossings of the ranges
-with every block extracted and records every row in `doc/crossings.txt`, where
-all are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
--40 C), 61.5 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 8.8 MHz in fast
+on the extracted macro and records every row in `doc/crossings.txt`, where all
+are met. The least margins there are 67.2 dB of low-mode gain (ff, 1.62 V,
+-40 C), 61.6 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C), 8.8 MHz in fast
 mode at 0.1 V out (ff, 1.98 V, 85 C, high passives), 12.3 dB of gain margin
-(fast mode at ss, 1.62 V, 85 C) and 145.7 ns of fast settling to 0.25 mV
+(fast mode at ss, 1.62 V, 85 C) and 145.8 ns of fast settling to 0.25 mV
 against 150 ns (ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
 rows too, with 20 samples at each crossing, and the worst sample keeps
-61.0 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
+60.8 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
 
 ## Model
 
@@ -271,20 +313,20 @@ voltage between the three levels, since both grow as the driver nears triode
 at the bottom of the range. The model covers fast mode; boost is not in it yet.
 
 The model's settling agrees with the transistors within 7.6 % at tt, 6.4 % at
-ss_cold, 12.1 % at ff_hot and 12.1 % at ff_hot_1v62 (row model_settle, at most
-15 %, `signoff run signoff/thabu.toml`, every block extracted). At the ff corners the falling step reaches the 1 mV band near a plateau of
+ss_cold, 12.6 % at ff_hot and 11.6 % at ff_hot_1v62 (row model_settle, at most
+15 %, `signoff run signoff/thabu.toml` on the extracted macro). At the ff corners the falling step reaches the 1 mV band near a plateau of
 about 1 mV, which lasts while vbp recovers from its kick and which the model
 leaves out, so agreement there moves by several percent with small changes of
 the circuit (14 to 17 % for designs next to this one, `doc/notes.rst`). At the four corners its PSRR is within
 0.06 dB of the psrr bench, its unity-gain frequency within 0.3 MHz and its
-phase margin within 0.4 degree of the loop bench at 0.35 V, and its noise
+phase margin within 0.8 degree of the loop bench at 0.35 V, and its noise
 within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
-only) is 0.24 mV above that of the 30 samples. The datasheet holds its figures
+only) is within 0.01 mV of that of the 30 samples. The datasheet holds its figures
 at every corner.
 
 ## Long sweeps
 
-`make sweeps` runs what is too long for CI on the extracted blocks and records
+`make sweeps` runs what is too long for CI on the extracted macro and records
 each result, failures included, in `doc/sweeps/` with the command that made it.
 The records in `doc/sweeps/` were made on the circuit before the boost speed and
 the cascode (two speeds, load without cascode, driver L 1 um) and have not been
@@ -314,7 +356,7 @@ last leaves the band.
 ![Function bench at tt](doc/function_tt.png)
 
 `make plots` draws this plot and those of the datasheet from benches at tt
-with every block extracted.
+on the extracted macro.
 
 ## Sign-off
 
@@ -322,15 +364,18 @@ The project needs `signoff`, a sign-off tool installed on the build machine
 and not part of the repository. It runs the benches in `benches/` at every corner of
 `signoff/thabu.toml` and holds each figure to the limits of
 `signoff/thabu.limits.toml`, a copy of the locked specification. For the drawn
-blocks, `signoff/thabu_input.toml` and `signoff/thabu_output.toml` run DRC in
-Magic and KLayout, LVS and extraction, and a row on each block alone. Its last
+blocks, `signoff/thabu_input.toml`, `thabu_output.toml`, `thabu_bias.toml`,
+`thabu_miller.toml` and `thabu_switch.toml` run DRC in Magic and KLayout, LVS
+and extraction, and a row on each block alone; `signoff/thabu_macro.toml` does
+the same for the macro and checks its LEF. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. While open items
 remain it ends with SIGNOFF OPEN.
 
 Each configuration plants its own faults in a copy of the project: a switched
 Rz short, a plain enable inverter, a bias diode of two units and a boost Rz
 short that starts at first and so bypasses the native device in thabu.toml, and a tail row whose vbp bar
-runs over the end dummies in thabu_input.toml (`tests/faults/`).
+runs over the end dummies in thabu_input.toml, and the input pins labelled the
+wrong way round at the macro's edge in thabu_macro.toml (`tests/faults/`).
 
 ## Use
 
@@ -344,7 +389,9 @@ make test    # set up, gm/ID tables, pytest, layouts, signoff run on every confi
 ```
 
 `make gmid` writes the gm/ID tables into `build/gmid/` once, `make size` prints
-the size table, `make layout` builds the drawn blocks, `make plots` and
+the size table, `make layout` builds the drawn blocks, the macro and its LEF, `make lef`
+refreshes the committed LEF, `make parasitics` prints the blocks' and the
+routes' capacitances, `make plots` and
 `make layout-plots` redraw the plots, `make datasheet` rewrites the generated
 tables of the datasheet and of this file from the last signoff run,
 `make crossings` rewrites `doc/crossings.txt` and `make sweeps` the records
