@@ -717,3 +717,97 @@ no coupling from stage or out to vbp in the three blocks (0.002 fF from out,
 0.007 fF from boost); 1 to 4 fF added to first, rmid and tap by each block,
 which puts their poles above 1 GHz; the fast and fastb kicks on vbp near
 0.3 mV. Not checked: the routes between blocks, which are still estimated loads.
+
+Review of the drawn macro
+-------------------------
+
+The top cell's script, its plot, the LEF abstract and the extraction of the
+whole macro were read by a reviewer with no part in the top cell. The reviewer
+measured the drawn geometry from the GDS, ran the route reader on the macro's
+extraction against the blocks', ran Magic's full DRC and the kit's KLayout deck
+on the flat macro, and simulated the settle stimulus on copies of the
+extraction with one added wire at a time, each wire drawn into a copy of the
+GDS where the LEF left its metal free and extracted with signoff's own script.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The first LEF obstructed metal4 over only a corner of the macro, metal5
+       nowhere, and metal3 only where the macro had metal3. One wire where the
+       LEF allowed it coupled 6.30 fF to tap (metal5 over the Miller
+       capacitor), 2.39 fF to first (metal3 beside first's bottom lane),
+       1.75 fF to first (metal4 over first's drop), 1.67 fF to vbp (metal3
+       beside the bias row's strip) or 1.21 fF to vbc. One 1.8 V edge on it
+       moved out by 8.3, 4.6, 3.2, 1.6 and 1.0 mV at tt and held it outside the
+       0.25 mV band for up to 47 ns. With the metal5 edge 110 ns after each
+       step, settle_fine_rise read 153.3 ns and settle_boost_fine_rise
+       139.5 ns (limits 150 and 125).
+     - high
+     - ``layout/lef.tcl`` obstructs metal3 to metal5 over the whole box, but
+       for the ends of the metal3 pins at the edge; li1 to metal2 are
+       obstructed by the drawn rings already. Grounded metal3 over the tap ring
+       along the bottom and top edges keeps a neighbour's metal3 outside the
+       macro off first's lane and vbp's strip. The datasheet forbids routes
+       over the macro and asks for a clean iref route and inn route.
+     - ``signoff run signoff/thabu_macro.toml`` (lef); the OBS lines of
+       ``lef/thabu.lef``.
+   * - M2
+     - The macro was 7202 um2 against its 6000 um2 budget, and no row held it.
+     - high
+     - The budget is the goal ``thabu.area_um2`` of
+       ``signoff/thabu_macro.toml``. Three floorplans were measured; the drawn
+       one is 6908 um2 and the budget stays unmet (``doc/notes.rst``, Macro
+       area).
+     - ``signoff/pending`` (goal open, 6908 um2).
+   * - M3
+     - The LEF's box was the ring's metal, and the tap ring's implant and well
+       reached 0.13 um past it, where a neighbour placed against the macro
+       would overlap them.
+     - medium
+     - The tap ring sits 0.13 um inside the edge and the LEF takes the cell's
+       own box (77.54 x 89.1 um); the pins reach the edge.
+     - The LEF's SIZE against the GDS's bounding box; signoff's lef check.
+   * - M4
+     - inp and inn were metal2 pins on the left edge, en did not lie on a
+       metal2 track, and vdd and vss were 1 um pins. inn (left edge) and out
+       (bottom edge) are on different edges, so the loop closes outside the
+       macro over at least 111 um, and fast runs 1.32 um from out along the
+       switches' column (1.09 fF, about 1 mV at out at each mode change).
+     - low
+     - inp and inn reach the edge on metal3, the logic pins jog onto metal2
+       tracks at 0.23 + 0.46 k um, and vdd and vss are 3 um pins. out stays at
+       the bottom and inn on the left: inn is the sense input and is tied to
+       out at the sampling capacitor, and the datasheet asks for a clean route.
+       fast and out stay as they are, since fast changes only with a mode
+       change, whose recovery (up to about 1 us) covers the step.
+     - The LEF's pin lines; the datasheet's Integration section.
+   * - M5
+     - The extraction has no resistance. By hand, the vdd pin's single via1
+       and the ring put about 12 ohm between the pin and the load array
+       (1.4 mV at 120 uA in boost), and the output stage's vss strap with one
+       via1 at each end about 28 ohm (3.4 mV, about 5 % against 1/gm6).
+     - low
+     - The vdd pin has three via1 cuts onto the ring and the output stage
+       two vss straps 1.3 um wide with three cuts at each end. No row is at
+       stake: boost_ratio reads 2.03 to 2.11 against 1.9 to 2.2.
+     - Geometry, read from ``layout/thabu.tcl``; not simulated, since the
+       extraction carries capacitance only.
+
+Checked and found sound in that review: the route budgets (11.19 fF added to
+first, 0.45 fF from stage or out to first, none from stage or out to vbp,
+5.35 fF on vbp, against 15, 2, 4 and 100 fF); first on one metal3 lane that
+crosses out, en, fast and boost at right angles and runs beside none of them
+(0.23 fF from out, 0.10 fF from boost, function_boost_ignored 0.36 mV against
+1 mV); inp and inn drawn alike (1.56 and 0.75 fF added, 8 ps through 10 kohm);
+every PMOS body on vdd, every NMOS and resistor body on vss, one substrate net;
+out 1.22 um of metal2 and rings of 1 um and 0.6 um, ample for the currents;
+zero DRC errors in Magic and in the KLayout deck; the committed LEF equal to
+the built one. Not checked: resistance of any route, antennas, and the macro
+inside a chip.

@@ -471,24 +471,39 @@ so the two merge.
 Macro area
 ----------
 
-The macro is 79.64 um by 89.9 um, 7202 um2 as ``signoff run
-signoff/thabu_macro.toml`` measures it with the implant past the ring, against
-the plan's 6000 um2. The blocks sum to 4610 um2 where the plan had 4102 um2.
-The output stage is 85.1 um tall with the cascode, which sets the macro's
-height. Beside it, the input stage (27.9 um wide) shares its column with either
-the Miller network (30.5 um tall) or the bias row (18.3 um), and the other,
-26.0 and 26.2 um wide, needs a second column. The leaf area alone is then at
-least 72.8 um wide, 6200 um2 before the rings and about 6980 um2 with 2.4 um of
-rings on each side. Turning the bias row by 90 degrees would narrow the second
-column to 18.3 um, but its units would then lie across the tail and load units
-they mirror. A bias row of half the width in two rows would leave the switches
-(15.8 um) as the widest block of that column, and the same sum then gives about
-6200 um2 with the rings. Neither was done, and the area stays over its budget.
+The macro misses its 6000 um2 budget. The blocks sum to 4610 um2 where the plan
+had 4102 um2, and the output stage is 85.1 um tall with the cascode, which sets
+the macro's height. Beside it, the input stage (27.9 um wide) shares its column
+with either the Miller network (30.5 um tall) or the bias row (18.3 um), and
+the other, 26.0 and 26.2 um wide, needs a second column. The leaf area alone is
+then at least 72.8 um wide, 6200 um2 before the rings. Three floorplans were
+drawn and measured (``thabu.area_um2`` of ``signoff run
+signoff/thabu_macro.toml``, the GDS's bounding box):
+
+- The first drawing, with 2.4 um of rings on each side and the blocks 1.2 and
+  0.8 um apart: 7202 um2, of which 0.13 um on each side was implant past the
+  ring.
+- Rings of 2.0 um (a 0.7 um vdd ring), the tap ring 0.13 um inside the edge so
+  that implant and well stay in the box, and the n-wells of the input stage,
+  the bias row and the load array joined so that the blocks sit 0.4 and 0.3 um
+  apart: 6908 um2. This is the drawn macro.
+- The bias row turned by 90 degrees, so that the switches (15.8 um) set the
+  second column's width: 6241 um2 with the blocks and rings alone, before any
+  route, in a copy of the script. Still over the budget, and the bias units
+  would then lie across the tail and load units they mirror. Not kept.
+
+The budget stands as the goal ``thabu.area_um2`` of
+``signoff/thabu_macro.toml``, unmet and listed in ``signoff/pending``. Meeting
+it needs a shorter output stage together with a bias row and Miller network
+that fit under the input stage, which is a redrawing of three blocks.
 
 LEF pins inside the box
 -----------------------
 
 Magic's first ``lef write`` took the cell's bounding box, which includes the
 p-tap ring's implant and well 0.13 um past its metal, so every pin drawn on
-the ring's edge sat 0.13 um inside the LEF's SIZE. ``layout/lef.tcl`` now sets
-the FIXED_BBOX property to the metal of the outer ring before writing.
+the ring's edge sat 0.13 um inside the LEF's SIZE. Setting the box to the
+ring's metal put the pins on the edge but left implant and well outside the
+abstract, where a neighbour placed against it would overlap them. The ring now
+sits 0.13 um inside the edge, the pins reach the edge, and ``layout/lef.tcl``
+sets the FIXED_BBOX property to the cell's own box.

@@ -1,7 +1,7 @@
 # LEF ABSTRACT
 # Reads the built macro and writes thabu.lef in the working folder. The abstract's box is
-# the metal of the outer ring, so that pins drawn at the ring's edge land on the LEF's edge;
-# the implant and well beyond it are not a boundary the floorplan needs.
+# the cell's own, which the ring's implant and well stay inside, so that the pins drawn at
+# the edge land on the LEF's edge.
 
 gds read thabu.gds
 load thabu
@@ -19,14 +19,29 @@ foreach name {vdd vss inp inn out iref en fast boost} {
     select top cell
 }
 
-select clear
-select area metal1
+select top cell
 lassign [tech lambda] numerator denominator
 set fixed {}
-foreach value [select bbox] {
+foreach value [box values] {
     lappend fixed [expr {$value * $numerator / $denominator}]
 }
 property FIXED_BBOX $fixed
+
+# Other blocks route over no part of the macro: metal3 to metal5 are obstructed over the
+# whole box but for the pins on metal3, which are reached from the edge. The kit locks the
+# obstruction types against painting.
+foreach layer {obsm3 obsm4 obsm5} {
+    tech unlock $layer
+}
+paint obsm3
+paint obsm4
+paint obsm5
+foreach name {inp inn iref} {
+    findlabel $name
+    box grow c 0.2um
+    erase obsm3
+    select top cell
+}
 select clear
 
 lef write thabu -hide

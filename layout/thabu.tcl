@@ -1,8 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Leaf origins are chosen so that every leaf's bounding box sits on the grid of the
-# floorplan below; leaf coordinates are then added to them as they stand in each leaf script.
-
 foreach leaf {thabu_input thabu_output thabu_bias thabu_miller thabu_switch} {
     gds read $leaf.gds
 }
@@ -24,15 +21,21 @@ proc port_pin {name layer x0 y0 x1 y1} {
 
 # RINGS
 # The p-tap ring on vss outside, the vdd ring on metal1 inside it; leaves start at band.
-set band 2.4
-set inner_w 74.84
+# The tap ring sits ring_in inside the edge, so that its implant and well stay within the
+# macro's box.
+set band 2.0
+set input_gap 0.4
+set output_gap 0.3
+set inner_w [expr {27.93 + $input_gap + 26.2 + $output_gap + 18.71}]
 set inner_h 85.1
 set width [expr {$inner_w + 2 * $band}]
 set height [expr {$inner_h + 2 * $band}]
+set ring_in 0.13
+set vss_mid [expr {$ring_in + 0.3}]
 set vdd_x0 0.9
-set vdd_x1 1.9
+set vdd_x1 1.6
 
-tap_ring psd psc 0 0 $width $height 0.6
+tap_ring psd psc $ring_in $ring_in [expr {$width - $ring_in}] [expr {$height - $ring_in}] 0.6
 rect metal1 $vdd_x0 $vdd_x0 [expr {$width - $vdd_x0}] $vdd_x1
 rect metal1 $vdd_x0 [expr {$height - $vdd_x1}] [expr {$width - $vdd_x0}] [expr {$height - $vdd_x0}]
 rect metal1 $vdd_x0 $vdd_x0 $vdd_x1 [expr {$height - $vdd_x0}]
@@ -45,9 +48,9 @@ set miller_x [expr {$band + 0.125}]
 set miller_y $band
 set input_x [expr {$band + 1.6}]
 set input_y [expr {$band + $inner_h - 50.94}]
-set bias_x [expr {$band + 29.13}]
+set bias_x [expr {$band + 27.93 + $input_gap}]
 set bias_y [expr {$band + $inner_h - 18.25}]
-set output_x [expr {$band + 60.14}]
+set output_x [expr {$bias_x + 26.2 + $output_gap + 4.01}]
 set output_y [expr {$band + 2.6}]
 set switch_x [expr {$band + 31.425}]
 set switch_y [expr {$band + 33.0}]
@@ -58,14 +61,16 @@ leaf thabu_bias Xbias $bias_x $bias_y
 leaf thabu_output Xoutput $output_x $output_y
 leaf thabu_switch Xswitch $switch_x $switch_y
 
-# the bias row's well and the load array's, both on vdd, joined across the narrow gap
+# the bias row's well joined to the input stage's and the load array's, all on vdd, across
+# gaps narrower than the well spacing
+rect nwell [expr {$input_x + 26.13}] $bias_y $bias_x [expr {$bias_y + 8.285}]
 rect nwell [expr {$bias_x + 26.2}] $bias_y [expr {$output_x - 4.01}] [expr {$bias_y + 8.285}]
 
 array set origin [list \
     miller [list $miller_x $miller_y] input [list $input_x $input_y] bias [list $bias_x $bias_y] \
     output [list $output_x $output_y] switch [list $switch_x $switch_y]]
 
-# a leaf's own coordinate in the macro
+# a point of a leaf, in the coordinates of its own script, placed in the macro
 proc x_of {leaf x} {
     global origin
     return [expr {[lindex $origin($leaf) 0] + $x}]
@@ -190,11 +195,11 @@ foreach x {3.4 18.4} {
 }
 rect metal1 [x_of input 25.4] [y_of bias 2.65] [x_of bias 0.5] [y_of bias 3.65]
 
-rect metal2 0 [y_of input 1.2] [x_of input 0.0] [y_of input 1.8]
-via1 0.3 [y_of input 1.5]
+rect metal2 $ring_in [y_of input 1.2] [x_of input 0.0] [y_of input 1.8]
+via1 $vss_mid [y_of input 1.5]
 
-rect metal2 0 [y_of miller 26.7] [x_of miller 0.45] [y_of miller 27.3]
-via1 0.3 [y_of miller 27.0]
+rect metal2 $ring_in [y_of miller 26.7] [x_of miller 0.45] [y_of miller 27.3]
+via1 $vss_mid [y_of miller 27.0]
 via1 [x_of miller 0.205] [y_of miller 27.0]
 
 set switch_vdd [x_of switch 9.0]
@@ -208,8 +213,8 @@ rect metal1 [expr {$band + 26.2}] [y_of miller 29.97] [expr {$band + 26.8}] [y_o
 rect metal1 [x_of miller 25.4] [y_of miller 29.97] [expr {$band + 26.8}] [y_of miller 30.38]
 
 via1 [x_of bias 1.0] [y_of bias 17.92]
-vstrap metal2 [x_of bias 1.0] [y_of bias 17.7] [expr {$height - 0.1}] 0.44
-via1 [x_of bias 1.0] [expr {$height - 0.3}]
+vstrap metal2 [x_of bias 1.0] [y_of bias 17.7] [expr {$height - $ring_in}] 0.44
+via1 [x_of bias 1.0] [expr {$height - $vss_mid}]
 
 foreach y {40.0 70.0} {
     rect metal1 [x_of output 14.1] [y_of output $y] [expr {$width - $vdd_x1 + 0.2}] [y_of output [expr {$y + 1.0}]]
@@ -217,40 +222,70 @@ foreach y {40.0 70.0} {
 foreach x {2.0 10.0} {
     rect metal1 [x_of output $x] [y_of output 81.5] [x_of output [expr {$x + 1.0}]] [expr {$height - $vdd_x1 + 0.2}]
 }
-set output_vss [y_of output 7.4]
-via1 [x_of output 11.595] $output_vss
-hstrap metal2 [x_of output 11.375] [expr {$width - 0.1}] $output_vss 0.44
-via1 [expr {$width - 0.3}] $output_vss
+foreach y {7.4 15.4} {
+    set strap [y_of output $y]
+    hstrap metal2 [x_of output 11.375] [expr {$width - $ring_in}] $strap 1.3
+    foreach dy {-0.43 0 0.43} {
+        via1 [x_of output 11.595] [expr {$strap + $dy}]
+        via1 [expr {$width - $vss_mid}] [expr {$strap + $dy}]
+    }
+}
+
+set iref_x [x_of bias 11.0]
+
+# EDGE SHIELDS
+# Grounded metal3 over the tap ring keeps a neighbour's metal3 along the macro's edge off
+# first's bottom lane and off vbp's top strip; the top one opens for iref.
+proc edge_shield {x0 x1 y vias} {
+    hstrap metal3 $x0 $x1 $y 0.6
+    foreach x $vias {
+        via_stack $x $y
+    }
+}
+edge_shield [expr {$first_drop - 1.0}] [x_of output 6.5] $vss_mid \
+    [list $first_drop [expr {$band + 48.0}] [x_of output 5.0]]
+set top_shield [expr {$height - $vss_mid}]
+edge_shield [x_of input 12.0] [expr {$iref_x - 1.1}] $top_shield [list [x_of input 13.0] [x_of input 27.0]]
+edge_shield [expr {$iref_x + 1.1}] [x_of output 12.0] $top_shield [list [expr {$iref_x + 3.0}] [x_of output 10.5]]
 
 # PORTS
-# Every port on the macro's edge: supplies and iref on top, the inputs on the left, the
-# logic pins and out at the bottom under the switches.
-set top_vdd_x 6.0
-via1 $top_vdd_x [expr {$height - 1.4}]
-rect metal2 [expr {$top_vdd_x - 0.5}] [expr {$height - 1.7}] [expr {$top_vdd_x + 0.5}] $height
-port_pin vdd metal2 [expr {$top_vdd_x - 0.5}] [expr {$height - 0.4}] [expr {$top_vdd_x + 0.5}] $height
-port_pin vss metal1 10.0 [expr {$height - 0.6}] 11.0 $height
+# Every port on the macro's edge: supplies and iref on top, the inputs on the left on metal3,
+# the logic pins and out at the bottom under the switches, each logic pin on a metal2 track.
+set top_vdd_x 5.0
+rect metal2 [expr {$top_vdd_x - 1.5}] [expr {$height - $vdd_x1}] [expr {$top_vdd_x + 1.5}] $height
+foreach dx {-1 0 1} {
+    via1 [expr {$top_vdd_x + $dx}] [expr {$height - ($vdd_x0 + $vdd_x1) / 2.0}]
+}
+port_pin vdd metal2 [expr {$top_vdd_x - 1.5}] [expr {$height - 0.4}] [expr {$top_vdd_x + 1.5}] $height
+rect metal1 10.0 [expr {$height - $ring_in - 0.6}] 13.0 $height
+port_pin vss metal1 10.0 [expr {$height - 0.4}] 13.0 $height
 
 set inp_y [y_of input 25.815]
 set inn_y [y_of input 26.815]
 set input_end [x_of input 5.5]
-hstrap metal2 0 $input_end $inp_y 0.5
-hstrap metal2 0 $input_end $inn_y 0.5
-port_pin inp metal2 0 [expr {$inp_y - 0.25}] 0.4 [expr {$inp_y + 0.25}]
-port_pin inn metal2 0 [expr {$inn_y - 0.25}] 0.4 [expr {$inn_y + 0.25}]
+set input_via [expr {$band + 0.3}]
+foreach y [list $inp_y $inn_y] {
+    hstrap metal3 0 [expr {$input_via + 0.25}] $y 0.5
+    via2 $input_via $y
+    hstrap metal2 [expr {$input_via - 0.25}] $input_end $y 0.5
+}
+port_pin inp metal3 0 [expr {$inp_y - 0.25}] 0.4 [expr {$inp_y + 0.25}]
+port_pin inn metal3 0 [expr {$inn_y - 0.25}] 0.4 [expr {$inn_y + 0.25}]
 
 rect metal2 [x_of switch 13.465] 0 [x_of switch 14.685] [y_of switch 0.3]
 port_pin out metal2 [x_of switch 13.465] 0 [x_of switch 14.685] 0.4
 
-set iref_x [x_of bias 11.0]
 rect metal3 [expr {$iref_x - 0.3}] [y_of bias 17.8] [expr {$iref_x + 0.3}] $height
 port_pin iref metal3 [expr {$iref_x - 0.3}] [expr {$height - 0.4}] [expr {$iref_x + 0.3}] $height
 
+set jog_y 1.25
 foreach {name x} {en 9.95 fast 12.015 boost 6.3} {
-    set x0 [x_of switch [expr {$x - 0.13}]]
-    set x1 [x_of switch [expr {$x + 0.13}]]
-    rect metal2 $x0 0 $x1 [y_of switch 0.3]
-    port_pin $name metal2 $x0 0 $x1 0.4
+    set x [x_of switch $x]
+    set track [expr {0.23 + 0.46 * round(($x - 0.23) / 0.46)}]
+    vstrap metal2 $x [expr {$jog_y - 0.2}] [y_of switch 0.3] 0.26
+    hstrap metal2 [expr {min($x, $track) - 0.13}] [expr {max($x, $track) + 0.13}] $jog_y 0.4
+    vstrap metal2 $track 0 [expr {$jog_y + 0.2}] 0.26
+    port_pin $name metal2 [expr {$track - 0.13}] 0 [expr {$track + 0.13}] 0.4
 }
 
 end_cell thabu

@@ -116,8 +116,9 @@ The macro `thabu` is drawn by `layout/thabu.tcl` from the five built blocks.
 The input stage sits top left over the Miller network, the bias row top middle
 between the tail and the load array, the switches under the bias row beside the
 Miller network, and the output stage takes the full height on the right. A
-p-tap ring on vss runs round the outside with a metal1 vdd ring inside it, and
-the leaves' own rings join them. The routes are drawn by hand:
+p-tap ring on vss runs round the outside, 0.13 um in from the edge so that its
+implant stays inside, with a metal1 vdd ring inside it, and the leaves' own
+rings join them. The routes are drawn by hand:
 
 - first is one metal3 lane from the pair's drain through the gap under the
   input stage to the Miller network's resistor and the Rz switch, then down
@@ -130,28 +131,32 @@ the leaves' own rings join them. The routes are drawn by hand:
   array, and enters the row from below for the switches.
 - stage joins the Miller plate, the output switch and the stage bus between the
   driver and the cascode, on metal4 under the switches.
-- out leaves the switches at the bottom edge on metal2 1.22 um wide.
+- out leaves the switches at the bottom edge on metal2 1.22 um wide, and the
+  logic pins beside it on metal2 tracks.
+- Grounded metal3 over the tap ring along the bottom and top edges keeps a
+  neighbour's metal3 off first's lane and vbp's strip.
 
 | item | macro | budget |
 |---|---|---|
-| size (LEF) | 79.64 x 89.9 um | |
-| area (`thabu.area_um2`) | 7202 um2 | 6000 um2 |
-| added to first by the routes | 11.2 fF | at most 15 fF |
-| added from stage or out to first | 0.45 fF | at most 2 fF |
+| size (LEF) | 77.54 x 89.1 um | |
+| area (`thabu.area_um2`) | 6908 um2 | 6000 um2 (open) |
+| added to first by the routes | 11.4 fF | at most 15 fF |
+| added from stage or out to first | 0.44 fF | at most 2 fF |
 | added from stage or out to vbp | 0.00 fF | at most 4 fF |
-| added on vbp | 5.4 fF | at most 100 fF |
+| added on vbp | 5.5 fF | at most 100 fF |
 
-The area is `signoff run signoff/thabu_macro.toml`'s figure, over the GDS's
-bounding box with the implant past the ring. The capacitances are printed by
+The area is the figure of `signoff run signoff/thabu_macro.toml`, over the
+GDS's bounding box. The capacitances are printed by
 `make parasitics`, which compares the macro's extraction with the sum of the
-five blocks' own (`python -m thabu.routes`). The macro is over its area budget:
-with these blocks, the input stage shares its column with either the Miller
-network or the bias row, and the other, each about 26 um wide, needs a column
-of its own beside the 85 um output stage (`doc/notes.rst`).
+five blocks' own (`python -m thabu.routes`). The macro is over its area budget,
+which stands as an open goal in `signoff/pending`: with these blocks the input
+stage shares its column with either the Miller network or the bias row, and the
+other, each about 26 um wide, needs a column of its own beside the 85 um output
+stage (`doc/notes.rst`).
 
 `make layout` also writes the LEF abstract `build/lef/thabu.lef` with
-`layout/lef.tcl` (Magic's `lef write -hide`, with the ring's metal as the
-box), and `make lef` copies it to the committed view `lef/thabu.lef`, which
+`layout/lef.tcl` (Magic's `lef write -hide`, with metal3 to metal5 obstructed
+over the whole macro but for the pins' ends), and `make lef` copies it to the committed view `lef/thabu.lef`, which
 `signoff run signoff/thabu_macro.toml` holds to the one just built.
 
 ![Macro](doc/layout_thabu.png)
@@ -184,7 +189,7 @@ the timing figures and the model's figures at every corner.
 | function_tt | at most 250 ns | 104.4 ns | 104.4 ns (tt) | extracted macro |
 | function | at most 250 ns | 104.4 ns | 117.3 ns (ss_cold) | extracted macro |
 | settle_rise | at most 250 ns | 104.4 ns | 117.3 ns (ss_cold) | extracted macro |
-| settle_fall | at most 250 ns | 95.88 ns | 106.1 ns (ss_cold) | extracted macro |
+| settle_fall | at most 250 ns | 95.87 ns | 106.1 ns (ss_cold) | extracted macro |
 | gain_fast | at least 66 dB | 71.33 dB | 70.61 dB (ff_hot_1v62) | extracted macro |
 | gain_low | at least 66 dB | 68.34 dB | 67.56 dB (ss_cold) | extracted macro |
 | ugb_fast | at least 8 MHz | 13.89 MHz | 12.63 MHz (ff_hot_1v62) | extracted macro |
@@ -192,8 +197,8 @@ the timing figures and the model's figures at every corner.
 | pm_fast | at least 55 deg | 78.93 deg | 71.07 deg (ff_hot) | extracted macro |
 | pm_low | at least 55 deg | 84.92 deg | 76.63 deg (ff_hot_1v62) | extracted macro |
 | psrr_10k | at least 55 dB | 76.35 dB | 74.41 dB (ss_cold) | extracted macro |
-| psrr_1m | at least 15 dB | 36.18 dB | 34.4 dB (ss_cold) | extracted macro |
-| offset_sigma | at most 3 mV | 1.657 mV | 1.657 mV (tt, sigma of 30 samples) | extracted macro |
+| psrr_1m | at least 15 dB | 36.17 dB | 34.39 dB (ss_cold) | extracted macro |
+| offset_sigma | at most 3 mV | 1.357 mV | 1.357 mV (tt, sigma of 30 samples) | extracted macro |
 | idd_fast | at most 140 uA | 72.83 uA | 72.83 uA (tt) | extracted macro |
 | idd_low | at most 14 uA | 8.096 uA | 8.096 uA (tt) | extracted macro |
 | model_settle | at most 15 % | 7.636 % | 12.65 % (ff_hot) | model against extracted macro |
@@ -205,25 +210,25 @@ the timing figures and the model's figures at every corner.
 | ugb_fast_0v1 (project) | at least 8 MHz | 11.68 MHz | 9.811 MHz (ff_hot_1v62) | extracted macro |
 | ugb_low_0v1 (project) | at least 0.5 MHz | 1.505 MHz | 1.393 MHz (ff_hot_1v62) | extracted macro |
 | pm_fast_0v6 (project) | at least 55 deg | 78.21 deg | 70.03 deg (ff_hot_1v62) | extracted macro |
-| pm_low_0v6 (project) | at least 55 deg | 84.78 deg | 76.38 deg (ff_hot_1v62) | extracted macro |
-| pd_jump (project) | at most 30 mV | 20.2 mV | 27.92 mV (ff_hot) | extracted macro |
+| pm_low_0v6 (project) | at least 55 deg | 84.77 deg | 76.38 deg (ff_hot_1v62) | extracted macro |
+| pd_jump (project) | at most 30 mV | 20.2 mV | 27.88 mV (ff_hot) | extracted macro |
 | headroom_pair (project) | at least 50 mV | 222.2 mV | 81.72 mV (ff_hot_1v62) | extracted macro |
 | headroom (project) | at least 0 mV | 37.29 mV | 26.82 mV (ff_hot) | extracted macro |
 | settle_boost_rise (project) | at most 125 ns | 56.97 ns | 58.01 ns (ff_hot_1v62) | extracted macro |
 | settle_boost_fall (project) | at most 125 ns | 50.21 ns | 56.58 ns (ff_hot) | extracted macro |
 | settle_fine_rise (project) | at most 150 ns | 116.5 ns | 131.7 ns (ss_cold) | extracted macro |
 | settle_fine_fall (project) | at most 150 ns | 109.5 ns | 121.9 ns (ss_cold) | extracted macro |
-| settle_boost_fine_rise (project) | at most 125 ns | 63.37 ns | 71.26 ns (ff_hot) | extracted macro |
-| settle_boost_fine_fall (project) | at most 125 ns | 59.68 ns | 67.33 ns (ff_hot_1v62) | extracted macro |
-| function_boost_settle (project) | at most 125 ns | 56.98 ns | 58.03 ns (ff_hot_1v62) | extracted macro |
+| settle_boost_fine_rise (project) | at most 125 ns | 63.36 ns | 71.27 ns (ff_hot) | extracted macro |
+| settle_boost_fine_fall (project) | at most 125 ns | 59.68 ns | 67.32 ns (ff_hot_1v62) | extracted macro |
+| function_boost_settle (project) | at most 125 ns | 56.98 ns | 58.02 ns (ff_hot_1v62) | extracted macro |
 | function_boost_track (project) | at most 5 mV | 0.09863 mV | 0.1865 mV (ff_hot) | extracted macro |
-| function_boost_ignored (project) | at most 1 mV | 0.3068 mV | 0.364 mV (ff_hot) | extracted macro |
+| function_boost_ignored (project) | at most 1 mV | 0.3054 mV | 0.3626 mV (ff_hot) | extracted macro |
 | gain_boost (project) | at least 66 dB | 72.53 dB | 71.28 dB (ff_hot_1v62) | extracted macro |
 | ugb_boost (project) | at least 16 MHz | 22.72 MHz | 20.97 MHz (ff_hot_1v62) | extracted macro |
 | ugb_boost_0v1 (project) | at least 12 MHz | 18.43 MHz | 14.83 MHz (ff_hot_1v62) | extracted macro |
-| pm_boost (project) | at least 55 deg | 68.3 deg | 61.6 deg (ff_hot) | extracted macro |
+| pm_boost (project) | at least 55 deg | 68.29 deg | 61.6 deg (ff_hot) | extracted macro |
 | pm_boost_0v1 (project) | at least 55 deg | 71.53 deg | 68.47 deg (ff_hot) | extracted macro |
-| pm_boost_0v6 (project) | at least 55 deg | 67.29 deg | 61.05 deg (ff_hot) | extracted macro |
+| pm_boost_0v6 (project) | at least 55 deg | 67.29 deg | 61.04 deg (ff_hot) | extracted macro |
 | idd_boost (project) | at most 160 uA | 150 uA | 150 uA (tt) | extracted macro |
 | boost_ratio (project) | 1.9 to 2.2 | 2.074  | 2.106  (ss_cold) | extracted macro |
 | headroom_pair_boost (project) | at least 50 mV | 201.8 mV | 57.99 mV (ff_hot_1v62) | extracted macro |
@@ -237,10 +242,10 @@ the timing figures and the model's figures at every corner.
 | gain_margin_boost (project) | at least 10 dB | 15.4 dB | 13.44 dB (ss_cold) | extracted macro |
 | gain_margin_boost_0v1 (project) | at least 10 dB | 17.81 dB | 15.1 dB (ss_cold) | extracted macro |
 | gain_margin_boost_0v6 (project) | at least 10 dB | 15.52 dB | 14.38 dB (ff_hot_1v62) | extracted macro |
-| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.35 deg (ff_hot_1v62 sample 3) | extracted macro |
-| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 68.97 deg (ff_hot_1v62 sample 3) | extracted macro |
-| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.31 deg (ff_hot_1v62 sample 17) | extracted macro |
-| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.2 deg (ff_hot_1v62 sample 17) | extracted macro |
+| pm_fast_mismatch (project) | at least 55 deg | not run at tt | 70.82 deg (ff_hot_1v62 sample 8) | extracted macro |
+| pm_fast_0v6_mismatch (project) | at least 55 deg | not run at tt | 69.44 deg (ff_hot_1v62 sample 8) | extracted macro |
+| pm_boost_mismatch (project) | at least 55 deg | not run at tt | 63.56 deg (ff_hot_1v62 sample 16) | extracted macro |
+| pm_boost_0v6_mismatch (project) | at least 55 deg | not run at tt | 61.39 deg (ff_hot_1v62 sample 16) | extracted macro |
 
 <!-- end table -->
 
@@ -257,8 +262,8 @@ so it reads lower than the schematic's two devices of eight fingers (2.37 mV
 from 30 samples of the present schematic, whose draws differ from those of the
 earlier circuit's 1.62 mV since the instances changed). The draws fall on
 other instances whenever the extracted instances change: with every block
-extracted the same 30 seeds read 1.42 mV, and 1.66 mV with an earlier drawing
-of the bias row that had two dummies fewer. A sigma from 30 samples is itself
+extracted the same 30 seeds read 1.42 mV, 1.66 mV with an earlier drawing
+of the bias row that had two dummies fewer, and 1.36 mV on the drawn macro. A sigma from 30 samples is itself
 uncertain by about 13 %.
 
 The drawn blocks are judged alone as well. `signoff run signoff/thabu_input.toml`
@@ -280,7 +285,7 @@ All five end SIGNOFF PASS with zero DRC errors in Magic and KLayout and an LVS
 match. `signoff run signoff/thabu_macro.toml` judges the drawn macro as a whole
 in the same way, with its LEF, and holds fast settling to 0.25 mV on the
 macro's extraction alone (116.5 ns at tt, 131.7 ns at ss_cold, 91.8 ns at
-ff_hot, at most 150 ns).
+ff_hot, at most 150 ns). It ends SIGNOFF OPEN, on its area goal alone.
 
 `make crossings` runs the short benches at seven more crossings of the ranges
 on the extracted macro and records every row in `doc/crossings.txt`, where all
@@ -290,7 +295,7 @@ mode at 0.1 V out (ff, 1.98 V, 85 C, high passives), 12.3 dB of gain margin
 (fast mode at ss, 1.62 V, 85 C) and 145.8 ns of fast settling to 0.25 mV
 against 150 ns (ss, 1.62 V, 85 C). The crossings ran the loop bench's mismatch
 rows too, with 20 samples at each crossing, and the worst sample keeps
-60.8 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
+61.1 degrees in boost at 0.6 V out (ff, 1.98 V, -40 C).
 
 ## Model
 
@@ -321,7 +326,7 @@ the circuit (14 to 17 % for designs next to this one, `doc/notes.rst`). At the f
 0.06 dB of the psrr bench, its unity-gain frequency within 0.3 MHz and its
 phase margin within 0.8 degree of the loop bench at 0.35 V, and its noise
 within 10 % of the noise bench. Its offset sigma (1.66 mV, pair and mirror
-only) is within 0.01 mV of that of the 30 samples. The datasheet holds its figures
+only) is 0.31 mV above that of the 30 samples. The datasheet holds its figures
 at every corner.
 
 ## Long sweeps

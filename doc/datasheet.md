@@ -102,18 +102,18 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 | row | condition | min | typ (tt) | max | limit | unit | source | corners |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 104.4 | 104.4 | 104.4 | at most 250 | ns | extracted macro | tt |
-| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 82.59 | 104.4 | 117.3 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 82.64 | 104.4 | 117.3 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 65.12 | 95.88 | 106.1 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function | whole buffer through enable, fast steps, low mode and back: worst fast-mode settling to 1 mV | 82.57 | 104.4 | 117.3 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_rise | fast mode, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 82.61 | 104.4 | 117.3 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fall | fast mode, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 65.11 | 95.87 | 106.1 | at most 250 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_fast | open-loop DC gain, fast mode, output at 0.35 V | 70.61 | 71.33 | 71.33 | at least 66 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_low | open-loop DC gain, low mode, output at 0.35 V | 67.56 | 68.34 | 68.34 | at least 66 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_fast | unity-gain frequency of the loop gain, fast mode, 2 pF load | 12.63 | 13.89 | 16.09 | at least 8 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_low | unity-gain frequency of the loop gain, low mode, 2 pF load | 1.545 | 1.619 | 1.624 | at least 0.5 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 71.07 | 78.93 | 85.42 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast | phase margin of the unity-gain loop, fast mode, 2 pF load | 71.07 | 78.93 | 85.41 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | pm_low | phase margin of the unity-gain loop, low mode, 2 pF load | 76.63 | 84.92 | 92.38 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74.41 | 76.35 | 77.91 | at least 55 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.4 | 36.18 | 37.53 | at least 15 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.657 | 1.657 | 1.657 | at most 3 | mV | extracted macro | tt (sigma of 30 samples) |
+| psrr_10k | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 10 kHz | 74.41 | 76.35 | 77.9 | at least 55 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| psrr_1m | closed-loop rejection from VDD, fast mode, input at 0.35 V, 2 pF load, at 1 MHz | 34.39 | 36.17 | 37.52 | at least 15 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| offset_sigma | untrimmed input offset, unity-gain follower at 0.35 V, fast mode | 1.357 | 1.357 | 1.357 | at most 3 | mV | extracted macro | tt (sigma of 30 samples) |
 | idd_fast | current from VDD in fast mode, reference current included, from a transient | 72.83 | 72.83 | 72.83 | at most 140 | uA | extracted macro | tt |
 | idd_low | current from VDD in low mode, reference current included, from a transient | 8.096 | 8.096 | 8.096 | at most 14 | uA | extracted macro | tt |
 | model_settle | model against transistors on fast-mode settling time, worse of rise and fall, same corner | 6.357 | 7.636 | 12.65 | at most 15 | % | model against extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
@@ -124,32 +124,32 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 | function_low_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in low mode, settled | 0.1376 | 0.2428 | 0.4252 | at most 5 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_fast_0v1 (project) | unity-gain frequency in fast mode at 0.1 V out, the bottom of the signal range, where the driver has the least gain | 9.811 | 11.68 | 14.31 | at least 8 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_low_0v1 (project) | unity-gain frequency in low mode at 0.1 V out | 1.393 | 1.505 | 1.554 | at least 0.5 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 70.03 | 78.21 | 82.72 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 76.38 | 84.78 | 91.96 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 13.71 | 20.2 | 27.92 | at most 30 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_fast_0v6 (project) | phase margin in fast mode at 0.6 V out, the top of the signal range, where it is least | 70.03 | 78.21 | 82.71 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_low_0v6 (project) | phase margin in low mode at 0.6 V out | 76.38 | 84.77 | 91.96 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pd_jump (project) | largest move of the held output over every power-down, from boost at 0.1 and at 0.6 V, with en falling over 2 us: the output switch must open before first, mirror and vbp are clamped | 13.7 | 20.2 | 27.88 | at most 30 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, fast mode, two thermal voltages that keep its drain conductance low | 81.72 | 222.2 | 321.8 | at least 50 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, fast mode | 26.82 | 37.29 | 50.78 | at least 0 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 49.22 | 56.97 | 58.01 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 47.14 | 50.21 | 56.58 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 91.84 | 116.5 | 131.7 | at most 150 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 66.9 | 109.5 | 121.9 | at most 150 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 52.39 | 63.37 | 71.26 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 54.3 | 59.68 | 67.33 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 49.22 | 56.98 | 58.03 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_rise (project) | boost, 0.1 to 0.6 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final, for a 2 MSPS channel | 49.21 | 56.97 | 58.01 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fall (project) | boost, 0.6 to 0.1 V from 10 kohm with 1 ns edges into 2 pF, to within 1 mV of final | 47.13 | 50.21 | 56.58 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_rise (project) | fast mode, 0.1 to 0.6 V, to within 0.25 mV (half an LSB of 12 bits on a 1.8 V reference), which the bias line's recovery after each edge sets | 91.82 | 116.5 | 131.7 | at most 150 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_fine_fall (project) | fast mode, 0.6 to 0.1 V, to within 0.25 mV | 66.89 | 109.5 | 121.9 | at most 150 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_rise (project) | boost, 0.1 to 0.6 V, to within 0.25 mV | 52.38 | 63.36 | 71.27 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| settle_boost_fine_fall (project) | boost, 0.6 to 0.1 V, to within 0.25 mV | 54.29 | 59.68 | 67.32 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_settle (project) | worst boost settling to 1 mV in the function bench, after every change into boost | 49.21 | 56.98 | 58.02 | at most 125 | ns | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | function_boost_track (project) | worst \|out - inp\| at 0.1 and 0.6 V in boost, settled | 0.09863 | 0.09863 | 0.1865 | at most 5 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.2658 | 0.3068 | 0.364 | at most 1 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| function_boost_ignored (project) | largest move of out after boost rises or falls in low mode, which must ignore it | 0.2644 | 0.3054 | 0.3626 | at most 1 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_boost (project) | open-loop DC gain in boost, output at 0.35 V | 71.28 | 72.53 | 72.78 | at least 66 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | ugb_boost (project) | unity-gain frequency in boost at 0.35 V out, 2 pF load | 20.97 | 22.72 | 27.12 | at least 16 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 14.83 | 18.43 | 23.66 | at least 12 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 61.6 | 68.3 | 78.04 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 68.47 | 71.53 | 79.25 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 61.05 | 67.29 | 73.38 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| ugb_boost_0v1 (project) | unity-gain frequency in boost at 0.1 V out, where the driver is nearest triode, which the 125 ns settling needs | 14.83 | 18.43 | 23.65 | at least 12 | MHz | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost (project) | phase margin in boost at 0.35 V out, 2 pF load, Rz set from the boost crossover and the output switch's pole counted | 61.6 | 68.29 | 78.03 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v1 (project) | phase margin in boost at 0.1 V out | 68.47 | 71.53 | 79.24 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| pm_boost_0v6 (project) | phase margin in boost at 0.6 V out | 61.04 | 67.29 | 73.38 | at least 55 | deg | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | idd_boost (project) | current from VDD in boost, reference current included, from a transient | 150 | 150 | 150 | at most 160 | uA | extracted macro | tt |
 | boost_ratio (project) | boost to fast supply current, the reference's 1 uA left out: the series diode of two units must make twice the unit current over corners | 2.028 | 2.074 | 2.106 | 1.9 to 2.2 |  | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_pair_boost (project) | least VSD less VDsat of the input pair at 0.1, 0.35 and 0.6 V in, boost | 57.99 | 201.8 | 303.7 | at least 50 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | headroom_boost (project) | least VDS less VDsat of pair, tail, mirror, driver, load and cascode at 0.1, 0.35 and 0.6 V in, boost | 9.502 | 21.69 | 38.15 | at least 0 | mV | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_fast (project) | fast mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 12.96 | 13.63 | 14.49 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| gain_margin_fast_0v1 (project) | fast mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.46 | 15.75 | 17.09 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
+| gain_margin_fast_0v1 (project) | fast mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.46 | 15.75 | 17.08 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_fast_0v6 (project) | fast mode, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.77 | 13.77 | 14.47 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_low (project) | low mode, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 16.94 | 18.13 | 19.49 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_low_0v1 (project) | low mode, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 17.66 | 19.04 | 20.56 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
@@ -157,10 +157,10 @@ design's own rows beyond the specification, and stretch rows gate nothing.
 | gain_margin_boost (project) | boost, output at 0.35 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 13.44 | 15.4 | 15.59 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_boost_0v1 (project) | boost, output at 0.1 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 15.1 | 17.81 | 18.86 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
 | gain_margin_boost_0v6 (project) | boost, output at 0.6 V: how far the loop gain is under 0 dB where its phase first reaches -180 degrees | 14.38 | 15.52 | 15.52 | at least 10 | dB | extracted macro | tt, ss_cold, ff_hot, ff_hot_1v62 |
-| pm_fast_mismatch (project) | phase margin in fast mode at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 70.35 | not run at tt | 87.05 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_fast_0v6_mismatch (project) | phase margin in fast mode at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 68.97 | not run at tt | 84.45 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_boost_mismatch (project) | phase margin in boost at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 63.31 | not run at tt | 79.37 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
-| pm_boost_0v6_mismatch (project) | phase margin in boost at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 61.2 | not run at tt | 74.87 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_fast_mismatch (project) | phase margin in fast mode at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 70.82 | not run at tt | 85.9 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_fast_0v6_mismatch (project) | phase margin in fast mode at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 69.44 | not run at tt | 83.22 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_mismatch (project) | phase margin in boost at 0.35 V out over 20 fixed-seed mismatch samples, every sample | 63.56 | not run at tt | 78.41 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
+| pm_boost_0v6_mismatch (project) | phase margin in boost at 0.6 V out over 20 fixed-seed mismatch samples, every sample | 61.39 | not run at tt | 73.8 | at least 55 | deg | extracted macro | ss_cold (20 samples), ff_hot_1v62 (20 samples) |
 
 Min and max are taken over every corner a row was run at, and typ is the value at tt. The corners are these.
 
@@ -188,17 +188,17 @@ for the record.
 
 | figure | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| wake_ns | en rising to out within 1 mV of its final value | 1450 | 1546 | 1831 | ns |
+| wake_ns | en rising to out within 1 mV of its final value | 1451 | 1546 | 1831 | ns |
 | wake_peak_v | highest out while it wakes | 0.6585 | 0.6784 | 0.8365 | V |
-| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 604.6 | 717.3 | 820.8 | ns |
-| recovery_fast_low_ns | fast to low, the same | 273.1 | 335.7 | 375.7 | ns |
-| recovery_fast_boost_ns | fast to boost, the same | 565.2 | 671 | 765.9 | ns |
-| recovery_boost_fast_ns | boost to fast, the same | 387.6 | 463.8 | 536.5 | ns |
-| recovery_low_boost_ns | low to boost, the same | 843.3 | 990.8 | 1126 | ns |
-| recovery_boost_low_ns | boost to low, the same | 283.8 | 346.3 | 386.5 | ns |
-| recovery_ns | the longest of the six, the wait before a step after any change | 843.3 | 990.8 | 1126 | ns |
-| glitch_mv | largest move of out at a change of speed | 43.48 | 45.64 | 50.46 | mV |
-| pd_jump_mv | largest move of the held out over every power-down | 13.71 | 20.2 | 27.92 | mV |
+| recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 604.7 | 717.3 | 820.8 | ns |
+| recovery_fast_low_ns | fast to low, the same | 273.1 | 335.8 | 375.7 | ns |
+| recovery_fast_boost_ns | fast to boost, the same | 565.3 | 671 | 765.9 | ns |
+| recovery_boost_fast_ns | boost to fast, the same | 387.6 | 463.9 | 536.5 | ns |
+| recovery_low_boost_ns | low to boost, the same | 843.3 | 990.9 | 1126 | ns |
+| recovery_boost_low_ns | boost to low, the same | 283.8 | 346.4 | 386.5 | ns |
+| recovery_ns | the longest of the six, the wait before a step after any change | 843.3 | 990.9 | 1126 | ns |
+| glitch_mv | largest move of out at a change of speed | 43.5 | 45.66 | 50.51 | mV |
+| pd_jump_mv | largest move of the held out over every power-down | 13.7 | 20.2 | 27.88 | mV |
 | idd_off_ua | supply current powered down, the 1 uA reference included | 1.003 | 1.005 | 1.444 | uA |
 
 <!-- end table -->
@@ -287,10 +287,10 @@ bias row and the output stage the full height on the right, inside a p-tap ring
 on vss and a metal1 ring on vdd. first runs on one metal3 lane with no stage or
 out route beside it, inp and inn come in side by side from the left edge, and
 vbp leaves the bias row for the tail and the load array on metal3. The macro is
-79.64 um by 89.9 um (7202 um2 as `signoff run signoff/thabu_macro.toml` measures
-it, with the implant past the ring, against a budget of 6000 um2). Its routes
-add 11.2 fF to first, 0.45 fF from stage or out to first, none from stage or
-out to vbp and 5.4 fF on vbp (`make parasitics`).
+77.54 um by 89.1 um (6908 um2 as `signoff run signoff/thabu_macro.toml` measures
+it, over a budget of 6000 um2 that stays open). Its routes add 11.4 fF to
+first, 0.44 fF from stage or out to first, none from stage or out to vbp and
+5.5 fF on vbp (`make parasitics`).
 
 | block | area | wiring capacitance |
 |---|---|---|
@@ -299,7 +299,7 @@ out to vbp and 5.4 fF on vbp (`make parasitics`).
 | thabu_bias | 478 um2 | 60 fF |
 | thabu_miller | 792 um2 | 72 fF |
 | thabu_switch | 291 um2 | 86 fF |
-| thabu (macro) | 7202 um2 | 812 fF |
+| thabu (macro) | 6908 um2 | 819 fF |
 
 Area and wiring capacitance are the `area_um2` and `wiring_fF` figures of
 `signoff run` on each block's own configuration, and on `signoff/thabu_macro.toml`
@@ -319,41 +319,44 @@ that file.
 
 <!-- table: integration (generated by python -m thabu.datasheet from lef/thabu.lef; do not edit) -->
 
-The macro thabu (CLASS BLOCK) is 79.64 x 89.9 um, 7160 um2.
+The macro thabu (CLASS BLOCK) is 77.54 x 89.1 um, 6909 um2.
 
 Positions run from the lower-left corner of the macro, along x on the bottom and top edges and along y on the left and right edges, to the middle of the pin where it meets the edge; width is its length along the edge. A pin that reaches no edge gives the x, y of the middle and the size of its largest shape on its highest layer.
 
 | pin | direction / use | metal | edge | position (um) | width (um) |
 |---|---|---|---|---|---|
-| vdd | inout / power | met2 | top | 6 | 1 |
-| vss | inout / ground | met1 | top | 10.5 | 1 |
-| inp | input / analog | met2 | left | 62.375 | 0.5 |
-| inn | input / analog | met2 | left | 63.375 | 0.5 |
-| out | output / analog | met2 | bottom | 47.9 | 1.22 |
-| iref | inout / analog | met3 | top | 42.53 | 0.6 |
-| en | input / signal | met2 | bottom | 43.775 | 0.26 |
-| fast | input / signal | met2 | bottom | 45.84 | 0.26 |
-| boost | input / signal | met2 | bottom | 40.125 | 0.26 |
+| vdd | inout / power | met2 | top | 5 | 3 |
+| vss | inout / ground | met1 | top | 11.5 | 3 |
+| inp | input / analog | met3 | left | 61.975 | 0.5 |
+| inn | input / analog | met3 | left | 62.975 | 0.5 |
+| out | output / analog | met2 | bottom | 47.5 | 1.22 |
+| iref | inout / analog | met3 | top | 41.33 | 0.6 |
+| en | input / signal | met2 | bottom | 43.47 | 0.26 |
+| fast | input / signal | met2 | bottom | 45.31 | 0.26 |
+| boost | input / signal | met2 | bottom | 39.79 | 0.26 |
 
-The abstract's obstructions (OBS) are on li1, met1, met2, met3 and met4.
+The abstract's obstructions (OBS) are on li1, met1, met2, met3, met4 and met5.
 
 <!-- end table -->
 
-- Supplies. Bring the chip's vdd and vss rails to the pins of the same names
-  and connect them there, on the metal that the table gives for each pin.
-- One substrate ground. vss is the p-tap ring around the macro, and through it
-  the substrate under the macro sits at vss. No other ground may tap the
-  substrate near the macro: a second tap would make the substrate a path
-  between two grounds, and their current and noise would flow under the input
-  pair and the bias bank.
-- Keep-out. Route nothing of another block over the macro on the layers that
-  the obstruction line of the block names. Above all, nothing may cross first,
-  the high-impedance node between the input stage and the Miller network, vbp,
-  the bias line of every current source, or the Miller capacitor, the MIM
-  capacitor of thabu_miller between met3 and met4.
-- Reference current. The chip's reference draws the reference current of the
-  operating conditions (1 uA) out of iref. The pin is the vbp line itself, and
-  every current of the buffer follows it, so keep the route from the reference
-  short and clear of switching nets.
+- Supplies. Connect the chip's vdd and vss to the pins of the same names on
+  their metal. vdd is a 3 um metal2 stub off the vdd ring and vss 3 um of the
+  p-tap ring's metal1, both on the top edge.
+- One substrate ground. The p-tap ring on vss ties the substrate under the
+  macro, and no other ground may tap it nearby: a second tap would make the
+  substrate a path between two grounds under the input pair and the bias bank.
+- Keep-out. The abstract obstructs li1 and metal1 to metal5 over the whole
+  macro, leaving only the pins' ends at the edge. Nothing may be routed over
+  it. One 1.8 V edge on a wire over first, vbp or the Miller capacitor moves out
+  by 1 to 8 mV and holds it outside the 0.25 mV band for up to 47 ns
+  (`doc/design_review.rst`, review of the drawn macro).
+- Reference current. The chip's reference draws the 1 uA of the operating
+  conditions out of iref. The pin is the vbp line itself, which every current
+  of the buffer follows, and about 1 mV at out follows each femtofarad between
+  a switching net and vbp. Keep the reference's route short, on metal3, and
+  clear of nets that switch within 250 ns of a sample.
+- Feedback. inn is the sense input. Tie it to out at the sampling capacitor,
+  so that the route's drop is inside the loop, and keep the route from out to
+  the capacitor and back to inn as clear of switching nets as the one to iref.
 
 ![Macro](layout_thabu.png)
