@@ -69,11 +69,8 @@ build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
 	cd build/layout && $(MAGIC) $(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@ written" >&2; exit 1; }
 
-# the macro, from the five built leaves
-build/layout/thabu.gds: layout/thabu.tcl layout/common.tcl $(LAYOUTS)
-	@rm -f $@
-	cd build/layout && $(MAGIC) $(abspath $<) < /dev/null > thabu.log 2>&1 || { tail -20 thabu.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/thabu.log; echo "no $@ written" >&2; exit 1; }
+# the macro reads the five built leaves
+build/layout/thabu.gds: $(LAYOUTS)
 
 # the macro's LEF abstract from its built layout; `make lef` also refreshes the committed view
 build/lef/thabu.lef: build/layout/thabu.gds layout/lef.tcl
