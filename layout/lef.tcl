@@ -19,7 +19,6 @@ foreach name {vdd vss inp inn out iref en fast boost} {
     select top cell
 }
 
-select top cell
 lassign [tech lambda] numerator denominator
 set fixed {}
 foreach value [box values] {

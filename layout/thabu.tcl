@@ -26,7 +26,11 @@ proc port_pin {name layer x0 y0 x1 y1} {
 set band 2.0
 set input_gap 0.4
 set output_gap 0.3
-set inner_w [expr {27.93 + $input_gap + 26.2 + $output_gap + 18.71}]
+set input_width 27.93
+set bias_width 26.2
+set output_width 18.71
+set output_left 4.01
+set inner_w [expr {$input_width + $input_gap + $bias_width + $output_gap + $output_width}]
 set inner_h 85.1
 set width [expr {$inner_w + 2 * $band}]
 set height [expr {$inner_h + 2 * $band}]
@@ -48,9 +52,9 @@ set miller_x [expr {$band + 0.125}]
 set miller_y $band
 set input_x [expr {$band + 1.6}]
 set input_y [expr {$band + $inner_h - 50.94}]
-set bias_x [expr {$band + 27.93 + $input_gap}]
+set bias_x [expr {$band + $input_width + $input_gap}]
 set bias_y [expr {$band + $inner_h - 18.25}]
-set output_x [expr {$bias_x + 26.2 + $output_gap + 4.01}]
+set output_x [expr {$bias_x + $bias_width + $output_gap + $output_left}]
 set output_y [expr {$band + 2.6}]
 set switch_x [expr {$band + 31.425}]
 set switch_y [expr {$band + 33.0}]
@@ -64,7 +68,7 @@ leaf thabu_switch Xswitch $switch_x $switch_y
 # the bias row's well joined to the input stage's and the load array's, all on vdd, across
 # gaps narrower than the well spacing
 rect nwell [expr {$input_x + 26.13}] $bias_y $bias_x [expr {$bias_y + 8.285}]
-rect nwell [expr {$bias_x + 26.2}] $bias_y [expr {$output_x - 4.01}] [expr {$bias_y + 8.285}]
+rect nwell [expr {$bias_x + $bias_width}] $bias_y [expr {$output_x - $output_left}] [expr {$bias_y + 8.285}]
 
 array set origin [list \
     miller [list $miller_x $miller_y] input [list $input_x $input_y] bias [list $bias_x $bias_y] \
