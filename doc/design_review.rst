@@ -799,6 +799,12 @@ GDS where the LEF left its metal free and extracted with signoff's own script.
        stake: boost_ratio reads 2.03 to 2.11 against 1.9 to 2.2.
      - Geometry, read from ``layout/thabu.tcl``; not simulated, since the
        extraction carries capacitance only.
+   * - M6
+     - The datasheet's wake-up time, wake peak, 0.25 mV settling and iref pin
+       left out conditions under which they fail.
+     - low
+     - Each statement gives its conditions.
+     - The Description, Timing and Integration sections of the datasheet.
 
 Checked and found sound in that review: the route budgets (11.19 fF added to
 first, 0.45 fF from stage or out to first, none from stage or out to vbp,

@@ -336,7 +336,8 @@ def test_timing_from_each_corner(tmp_path):
 def test_timing_picks_min_and_max_in_both_orders():
     found = {name: {"tt": 2.0, "ss": 1.0, "ff": 3.0} for name, _, _ in datasheet.TIMING}
     table = datasheet.timing_table(found, ["ff", "tt", "ss"])
-    assert "| wake_ns | en rising to out within 1 mV of its final value | 1 | 2 | 3 | ns |" in table
+    assert ("| wake_ns | en rising to out within 1 mV of its final value; the wake into low mode had the "
+            "input unchanged while off | 1 | 2 | 3 | ns |") in table
     table = datasheet.timing_table(found, ["ss", "ff", "tt"])
     assert "| 1 | 2 | 3 |" in table
 

@@ -322,7 +322,8 @@ def results_table(rows):
 # so they are taken from each corner's log beside values.csv.
 
 TIMING = (
-    ("wake_ns", "ns", "en rising to out within 1 mV of its final value"),
+    ("wake_ns", "ns", "en rising to out within 1 mV of its final value; the wake into low mode "
+                "had the input unchanged while off"),
     ("wake_peak_v", "V", "highest out while it wakes"),
     ("recovery_low_fast_ns", "ns", "low to fast, vbp within 1 mV of its final value"),
     ("recovery_fast_low_ns", "ns", "fast to low, the same"),

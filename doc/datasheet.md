@@ -6,7 +6,8 @@ THABU is the input buffer of the SAR ADC on the SKY130 microcontroller. It is a
 unity-gain two-stage Miller amplifier on the 1.8 V core rail, which it shares
 with the CPU. In fast mode it settles a 0.5 V step to within 1 mV in about
 100 ns into the 2 pF sampling capacitor, where 250 ns is allowed, and to
-within 0.25 mV (half an LSB of 12 bits) in at most 132 ns. Boost runs every
+within 0.25 mV (half an LSB of 12 bits) in at most 132 ns at the four corners
+and 146 ns over the crossings of the ranges (ss, 1.62 V, 85 C). Boost runs every
 current at twice the fast value and settles the same step in under 65 ns, for
 a 2 MSPS channel. In low mode every current is a tenth, for slow channels, and
 the settling time grows about tenfold. A power-down pin cuts the supply current
@@ -188,7 +189,7 @@ for the record.
 
 | figure | condition | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
-| wake_ns | en rising to out within 1 mV of its final value | 1451 | 1546 | 1831 | ns |
+| wake_ns | en rising to out within 1 mV of its final value; the wake into low mode had the input unchanged while off | 1451 | 1546 | 1831 | ns |
 | wake_peak_v | highest out while it wakes | 0.6585 | 0.6784 | 0.8365 | V |
 | recovery_low_fast_ns | low to fast, vbp within 1 mV of its final value | 604.7 | 717.3 | 820.8 | ns |
 | recovery_fast_low_ns | fast to low, the same | 273.1 | 335.8 | 375.7 | ns |
@@ -203,17 +204,24 @@ for the record.
 
 <!-- end table -->
 
-While the buffer wakes, out can rise to about 0.7 V (wake_peak_v at tt, 0.83 V
-at most) before it settles to the input.
+While the buffer wakes, out can rise to about 0.7 V (wake_peak_v at tt, 0.84 V
+at most at the four corners after a short power-down) before it settles to the
+input. After a long power-down at -40 C, out rises higher while it wakes.
 
 ## Application notes
 
 - The ADC must open its sampling switch before en falls. At power-down the
   output switch opens first and the held output moves by the power-down jump
   above, at most about 27 mV, which the sample must not see.
-- out is valid only after the wake-up time (1.8 us at most, the longest into
-  low mode) and after the recovery that follows a change of speed (1.1 us at
-  most, from low to boost). The output can overshoot while it wakes.
+- out is valid only after the wake-up time and after the recovery that follows
+  a change of speed (1.1 us at most, from low to boost). The output can
+  overshoot while it wakes.
+- The wake-up time of the timing table (1.8 us at most) holds for a wake into
+  fast or boost, and for a wake into low mode when out already holds the
+  input's level. A wake into low mode after the input moved while the buffer
+  was off, or after out leaked away during a long power-down, takes longer and
+  fails 1.8 us: low mode slews out at about a tenth of the fast rate while vbp
+  still recovers.
 - en, fast and boost are CMOS levels on vdd and must be free of glitches. There
   is no synchronisation and no logic beyond the inverters that make their
   complements. boost can change in low mode without moving out.
@@ -353,8 +361,11 @@ The abstract's obstructions (OBS) are on li1, met1, met2, met3, met4 and met5.
 - Reference current. The chip's reference draws the 1 uA of the operating
   conditions out of iref. The pin is the vbp line itself, which every current
   of the buffer follows, and about 1 mV at out follows each femtofarad between
-  a switching net and vbp. Keep the reference's route short, on metal3, and
-  clear of nets that switch within 250 ns of a sample.
+  a switching net and vbp. The pin sits lowest at 1.62 V, -40 C and slow
+  transistors in boost. The chip's reference sink must keep its 1 uA down to
+  that level, as a single NMOS mirror does; a cascoded sink that needs more
+  compliance would starve the buffer there. Keep the reference's route short,
+  on metal3, and clear of nets that switch within 250 ns of a sample.
 - Feedback. inn is the sense input. Tie it to out at the sampling capacitor,
   so that the route's drop is inside the loop, and keep the route from out to
   the capacitor and back to inn as clear of switching nets as the one to iref.
