@@ -7,7 +7,8 @@ unity-gain two-stage Miller amplifier on the 1.8 V core rail, which it shares
 with the CPU. In fast mode it settles a 0.5 V step to within 1 mV in about
 100 ns into the 2 pF sampling capacitor, where 250 ns is allowed, and to
 within 0.25 mV (half an LSB of 12 bits) in at most 132 ns at the four corners
-and 146 ns over the crossings of the ranges (ss, 1.62 V, 85 C). Boost runs every
+and 146 ns over the crossings of the ranges (at ss, 1.62 V, 85 C, in
+`doc/crossings.txt`, both on the extracted macro). Boost runs every
 current at twice the fast value and settles the same step in under 65 ns, for
 a 2 MSPS channel. In low mode every current is a tenth, for slow channels, and
 the settling time grows about tenfold. A power-down pin cuts the supply current
